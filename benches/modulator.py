@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ============================================================================
+# modulator.py    whole-modulator run at a DC input
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from macrosigma import dcmean, ngspice, waveforms  # noqa: E402
+
+PERIOD = 62.5e-9
+SETTLE = 16
+COUNTED = 256
+SAMPLE_AT = 55e-9  # mid-P2, when SEL drives the DAC
+
+
+def main():
+    folder = Path(ngspice.environment("SIGNOFF_DIR"))
+    header = ngspice.environment("SIGNOFF_HEADER")
+    netlist = ngspice.environment("SIGNOFF_NETLIST")
+    vdd = float(ngspice.environment("SIGNOFF_VDD"))
+    dc_input = float(os.environ.get("SIGNOFF_DC_INPUT", "0"))
+    vin_cm = float(os.environ.get("SIGNOFF_VIN_CM", "0.9"))
+    vrefp = float(ngspice.environment("SIGNOFF_VREFP"))
+    vrefn = float(ngspice.environment("SIGNOFF_VREFN"))
+
+    # Run folder
+    image = ngspice.ROOT / "build" / "rtl" / "dwa_cosim.vvp"
+    if not image.is_file():
+        raise ngspice.SimulationError(f"{image.relative_to(ngspice.ROOT)} is missing: run make rtl first")
+    link = folder / "dwa_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+
+    # Netlist first, so that its cells win over the deck's own includes
+    body = ngspice.deck_body(ngspice.ROOT / "benches" / "modulator_dc.sp",
+                             {"dc_input": repr(dc_input), "vin_cm": repr(vin_cm)})
+    text = "\n".join(["modulator_dc", f".include {header}", f".include {netlist}", body, ".end", ""])
+    log, cpu = ngspice.run(text, folder, "modulator_dc")
+    found = ngspice.measures(log)
+    for name in ("idd_avg", "irefp_avg", "irefn_avg", "vrefp_pin", "vrefn_pin", "time_points"):
+        if name not in found:
+            raise ngspice.SimulationError(f"the run printed no {name}; see {folder}/modulator_dc.log")
+
+    # Sampled logic
+    wave = waveforms.read_wrdata(folder / "digital.txt")
+    time = wave["time"]
+    instants = [period * PERIOD + SAMPLE_AT for period in range(SETTLE + COUNTED)]
+
+    def bits(prefix, count):
+        columns = [waveforms.logic_levels(waveforms.sample(time, wave[f"{prefix}{index}"], instants), vdd)
+                   for index in range(count)]
+        return [list(row) for row in zip(*columns)]
+
+    thermo, sel, code = bits("xdut.d", 7), bits("xdut.sel", 7), bits("code", 3)
+    release = waveforms.rising_edges(time, wave["rst_n"], vdd / 2)
+    if not release:
+        raise waveforms.WaveformError("RST_N never rises")
+    edges = [edge for edge in waveforms.rising_edges(time, wave["xdut.lclk"], vdd / 2) if edge > release[0]]
+    # The pointer's two-stage reset synchronizer lets it step from the third edge on.
+    running = edges[2:]
+    steps = [any(instant < edge <= instant + PERIOD for edge in running) for instant in instants]
+    first = next(period for period, instant in enumerate(instants) if instant > release[0])
+    report = dcmean.check_dwa(thermo, sel, code, steps, first)
+    for message in report.messages:
+        print(f"# dwa: {message}")
+
+    # Figures
+    codes = [None if None in bits_ else sum(bit << index for index, bit in enumerate(bits_)) for bits_ in code[SETTLE:]]
+    power = dcmean.supply_power_mw([(vdd, found["idd_avg"]), (vrefp, found["irefp_avg"]), (vrefn, found["irefn_avg"])])
+    print(f"mean_error_pct = {dcmean.mean_error_pct(codes, dc_input):.4f}")
+    print(f"code_mean = {sum(codes) / len(codes):.4f}")
+    print(f"power_mw = {power:.4f}")
+    print(f"dwa_errors = {report.errors}")
+    print(f"dwa_unknowns = {report.unknowns}")
+    print(f"dwa_use_spread = {report.use_spread}")
+    print(f"ref_pins_v = {found['vrefp_pin'] - found['vrefn_pin']:.6f}")
+    print(f"ref_drop_mv = {((vrefp - vrefn) - (found['vrefp_pin'] - found['vrefn_pin'])) * 1e3:.4f}")
+    if "ladder_ua" in found:
+        print(f"ladder_ua = {found['ladder_ua']:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"time_points = {int(found['time_points'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waveforms.WaveformError) as error:
+        print(f"modulator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,76 @@
+modulator_dc: whole modulator at a DC input
+* ============================================================================
+* modulator_dc.sp    whole modulator at a DC input
+* ============================================================================
+* benches/modulator.py runs this deck under signoff with the corner's models,
+* reads the waveforms it writes and prints the figures.
+
+.include ../circuits/modulator.sp
+
+.param dc_input = 0
+.param vin_cm   = 0.9
+.param period   = 62.5n
+.param settle   = 16
+.param counted  = 256
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+* The references come from the test equipment through 10 ohm.
+
+vvdd    VDD      0  {vdd}
+vvss    VSS      0  0
+vvrefp  refp_src 0  {vrefp}
+rrefp   refp_src VREFP 10
+vvrefn  refn_src 0  {vrefn}
+rrefn   refn_src VREFN 10
+
+* ----------------------------------------------------------------------------
+* Input, clock and reset
+* ----------------------------------------------------------------------------
+
+vinp    inp_src  0  {vin_cm + dc_input / 2}
+rinp    inp_src  VINP 100
+vinn    inn_src  0  {vin_cm - dc_input / 2}
+rinn    inn_src  VINN 100
+
+* 16 MHz with 1 ns edges through 50 ohm
+vclk    clk_src  0  pulse(0 {vdd} 0 1n 1n {period / 2 - 1n} {period})
+rclk    clk_src  CLK 50
+
+* Reset is held for two periods and released during P1.
+vrst    rst_src  0  pwl(0 0 {2 * period + 10n} 0 {2 * period + 11n} {vdd})
+rrst    rst_src  RST_N 50
+
+xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
+
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["./dwa_cosim.vvp"]
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The output step also caps the time step at 0.5 ns, which the sampling of
+* the digital nodes relies on. Averages cover the 256 counted periods, from
+* 1 us to 17 us.
+
+.tran 0.5n {(settle + counted) * period}
+
+.control
+save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
+save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn)
+run
+meas tran idd_avg   avg i(vvdd)   from=1u to=17u
+meas tran irefp_avg avg i(vvrefp) from=1u to=17u
+meas tran irefn_avg avg i(vvrefn) from=1u to=17u
+meas tran vrefp_pin avg v(VREFP)  from=1u to=17u
+meas tran vrefn_pin avg v(VREFN)  from=1u to=17u
+let time_points = length(time)
+print time_points
+linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+set wr_singlescale
+set wr_vecnames
+wrdata digital.txt CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+.endc
+
+.end

@@ -1,0 +1,92 @@
+# ============================================================================
+# dcmean.py    code mean, DWA sequence check and power of a modulator run
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .waveforms import WaveformError, finite
+
+UNITS = 7
+
+
+def level(code):
+    """Differential DAC level in volts (FS = 1 V) for a code of 0 to 7."""
+    return (2 * code - UNITS) / UNITS
+
+
+def mean_error_pct(codes, dc_input):
+    """|mean of the output levels - input| in % of full scale."""
+    codes = list(codes)
+    if not codes:
+        raise WaveformError("no output codes to average")
+    if any(code is None or not 0 <= code <= UNITS for code in codes):
+        raise WaveformError("an output code is unknown or out of range")
+    return abs(float(np.mean([level(code) for code in codes])) - dc_input) * 100
+
+
+def supply_power_mw(supplies):
+    """Power delivered by (volts, ngspice branch current) pairs, in mW.
+
+    ngspice gives a voltage source's current flowing into its positive node,
+    so a source that delivers power reads a negative current.
+    """
+    return -sum(finite(volts, "a supply voltage") * finite(current, "a supply current")
+                for volts, current in supplies) * 1e3
+
+
+def rotation(count, pointer):
+    """Selection of count units starting at pointer, modulo 7."""
+    return [1 if (unit - pointer) % UNITS < count else 0 for unit in range(UNITS)]
+
+
+@dataclass
+class DwaReport:
+    errors: int = 0
+    unknowns: int = 0
+    use_spread: int = 0
+    messages: list = field(default_factory=list)
+
+
+def check_dwa(thermo, sel, code, steps, first):
+    """Check every period from first on against the pointer rule.
+
+    thermo, sel and code hold each period's sampled bits (0, 1 or None).
+    steps[n] tells whether the pointer register takes a step at the clock edge
+    that ends period n. A period counts as one error when any unit is selected
+    other than the thermometer count rotated by the pointer, when the code
+    bits differ from that count, when a bit is unknown, or when the cumulative
+    use counts of two units, taken since the pointer's first step, differ by
+    more than one.
+    """
+    if not (len(thermo) == len(sel) == len(code) == len(steps)):
+        raise WaveformError("the sampled vectors differ in length")
+    report, pointer, uses, counting = DwaReport(), 0, [0] * UNITS, False
+    for period in range(len(thermo)):
+        bits = [*thermo[period], *sel[period], *code[period]]
+        wrong = []
+        if None in bits:
+            wrong.append("unknown bit")
+            if period >= first:
+                report.unknowns += 1
+        else:
+            count = sum(thermo[period])
+            if sum(bit << index for index, bit in enumerate(code[period])) != count:
+                wrong.append(f"code {code[period]} for {count} ones")
+            if list(sel[period]) != rotation(count, pointer):
+                wrong.append(f"sel {sel[period]} for {count} ones from pointer {pointer}")
+            if counting:
+                uses = [total + bit for total, bit in zip(uses, sel[period])]
+                spread = max(uses) - min(uses)
+                report.use_spread = max(report.use_spread, spread)
+                if spread > 1:
+                    wrong.append(f"unit use counts {uses}")
+            if steps[period]:
+                pointer = (pointer + count) % UNITS
+                counting = True
+        if wrong and period >= first:
+            report.errors += 1
+            if len(report.messages) < 10:
+                report.messages.append(f"period {period}: " + ", ".join(wrong))
+    return report

@@ -1,0 +1,30 @@
+// ============================================================================
+// dwa_cosim.sv    one-vector wrapper of dwa for d_cosim
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module dwa_cosim (
+    input  logic [0:8] inputs,
+    output logic [0:9] outputs
+);
+
+    // Vector layout
+    // d_cosim connects the first node of a bracketed list to the leftmost bit,
+    // so both vectors count upward from the left and index i is the i-th node:
+    // inputs  = clk rst_n thermo[0] ... thermo[6]
+    // outputs = sel[0] ... sel[6] code[0] code[1] code[2]
+    logic [6:0] sel;
+    logic [2:0] code;
+
+    dwa core (
+        .clk    (inputs[0]),
+        .rst_n  (inputs[1]),
+        .thermo ({inputs[8], inputs[7], inputs[6], inputs[5], inputs[4], inputs[3], inputs[2]}),
+        .sel    (sel),
+        .code   (code)
+    );
+
+    assign outputs = {sel[0], sel[1], sel[2], sel[3], sel[4], sel[5], sel[6], code[0], code[1], code[2]};
+
+endmodule

@@ -1,0 +1,123 @@
+# ============================================================================
+# test_dcmean.py    tests of the code mean, DWA check and power
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from macrosigma import dcmean, waveforms
+from macrosigma.waveforms import WaveformError
+
+
+def test_mean_error_of_known_codes():
+    # code 5 is +3/7 V
+    assert dcmean.mean_error_pct([5] * 256, 0.5) == pytest.approx(100 * (0.5 - 3 / 7))
+    assert dcmean.mean_error_pct([3, 4] * 128, 0.0) == pytest.approx(0.0)
+    assert dcmean.mean_error_pct([3, 4] * 128, 0.01) == pytest.approx(1.0)
+    assert dcmean.mean_error_pct([7] * 10, 0.5) == pytest.approx(50.0)
+
+
+def test_mean_error_sees_a_sign_swap():
+    assert dcmean.mean_error_pct([1] * 8, 5 / 7) == pytest.approx(100 * 10 / 7)
+    assert dcmean.mean_error_pct([6] * 8, 5 / 7) == pytest.approx(0.0)
+
+
+def test_mean_error_fails_on_missing_codes():
+    with pytest.raises(WaveformError):
+        dcmean.mean_error_pct([], 0.0)
+    with pytest.raises(WaveformError):
+        dcmean.mean_error_pct([3, None, 4], 0.0)
+    with pytest.raises(WaveformError):
+        dcmean.mean_error_pct([3, 8], 0.0)
+
+
+def test_power_signs():
+    assert dcmean.supply_power_mw([(1.8, -1e-3)]) == pytest.approx(1.8)
+    # a reference that sinks current gives power back
+    assert dcmean.supply_power_mw([(1.8, -1e-3), (0.4, 1e-4)]) == pytest.approx(1.76)
+    with pytest.raises(WaveformError):
+        dcmean.supply_power_mw([(1.8, float("nan"))])
+
+
+def test_rotation():
+    assert dcmean.rotation(3, 5) == [1, 0, 0, 0, 0, 1, 1]
+    assert dcmean.rotation(0, 2) == [0] * 7
+    assert dcmean.rotation(7, 4) == [1] * 7
+
+
+def sequence(counts, reverse=False, double_step=False):
+    """Sampled bits of a correct DWA run, or of one with a planted slip."""
+    thermo, sel, code, pointer = [], [], [], 0
+    for count in counts:
+        bits = [1 if unit < count else 0 for unit in range(7)]
+        chosen = dcmean.rotation(count, pointer)
+        thermo.append(bits)
+        sel.append(chosen[::-1] if reverse else chosen)
+        code.append([(count >> bit) & 1 for bit in range(3)])
+        pointer = (pointer + count * (2 if double_step else 1)) % 7
+    return thermo, sel, code, [True] * len(counts)
+
+
+COUNTS = [3, 4, 5, 2, 6, 1, 0, 7, 3, 3, 4, 2, 5, 4, 3, 3]
+
+
+def test_correct_dwa_has_no_errors():
+    report = dcmean.check_dwa(*sequence(COUNTS), first=0)
+    assert report.errors == 0 and report.unknowns == 0 and report.use_spread <= 1
+
+
+def test_reversed_bit_order_is_caught():
+    report = dcmean.check_dwa(*sequence(COUNTS, reverse=True), first=0)
+    assert report.errors > 0
+
+
+def test_double_pointer_step_is_caught():
+    report = dcmean.check_dwa(*sequence(COUNTS, double_step=True), first=0)
+    assert report.errors > 0
+
+
+def test_unknown_after_reset_counts_and_before_does_not():
+    thermo, sel, code, steps = sequence(COUNTS)
+    sel[1][2] = None
+    assert dcmean.check_dwa(thermo, sel, code, steps, first=0).unknowns == 1
+    assert dcmean.check_dwa(thermo, sel, code, steps, first=2).unknowns == 0
+
+
+def test_wrong_code_bits_are_caught():
+    thermo, sel, code, steps = sequence(COUNTS)
+    code[4] = [1, 0, 0]
+    assert dcmean.check_dwa(thermo, sel, code, steps, first=0).errors == 1
+
+
+def test_unequal_lengths_fail():
+    thermo, sel, code, steps = sequence(COUNTS)
+    with pytest.raises(WaveformError):
+        dcmean.check_dwa(thermo, sel[:-1], code, steps, first=0)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a) v(b)\n0 0 1\n1e-9 1.8 0.5\n2e-9 1.8 0\n")
+    wave = waveforms.read_wrdata(path)
+    assert list(wave) == ["time", "v(a)", "v(b)"]
+    assert wave["v(b)"][1] == 0.5
+
+
+def test_read_wrdata_fails_on_garbled_or_missing(tmp_path):
+    with pytest.raises(WaveformError):
+        waveforms.read_wrdata(tmp_path / "none.txt")
+    path = tmp_path / "g.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 x\n")
+    with pytest.raises(WaveformError):
+        waveforms.read_wrdata(path)
+    path.write_text("time v(a)\n0 0\n1e-9\n")
+    with pytest.raises(WaveformError):
+        waveforms.read_wrdata(path)
+
+
+def test_logic_levels_and_edges():
+    assert waveforms.logic_levels([0.1, 0.9, 1.7], 1.8) == [0, None, 1]
+    time = np.linspace(0, 10e-9, 11)
+    ramp = np.clip((time - 2e-9) * 0.9e9, 0, 1.8)  # crosses 0.9 V at 3 ns
+    assert waveforms.rising_edges(time, ramp, 0.9) == pytest.approx([3e-9])
+    assert waveforms.rising_edges(time, 1.8 - ramp, 0.9) == []
