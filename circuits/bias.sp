@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------------
 * Multiplied devices carry both m (which ngspice applies) and mult (which the
 * kit's mismatch formula reads). mult alone does not multiply the device.
-XMN1 ncore ncore VSS   VSS sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  mult=1        $ L=1 for mirror accuracy
-XMN2 pcore ncore nsrc  VSS sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  mult=4 m=4    $ K = 4
-XRS  nsrc  VSS   VSS       sky130_fd_pr__res_high_po W=1 L=26.5 mult=1                                          $ sets 10 uA at tt
-XMP3 pcore pcore VDD   VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=1        $ 1 uA/um keeps Vsg + Vov below 1.7 V at ss_cold
-XMP4 ncore pcore VDD   VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=1
+XMN1 ncore ncore VSS   VSS sky130_fd_pr__nfet_01v8 W=4  L=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=1        $ L=2 for supply rejection
+XMN2 pcore ncore nsrc  VSS sky130_fd_pr__nfet_01v8 W=4  L=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=4 m=4    $ K = 4
+XRS  nsrc  VSS   VSS       sky130_fd_pr__res_high_po W=1 L=25.3 mult=1                                          $ sets 10 uA at tt
+XMP3 pcore pcore VDD   VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 mult=1        $ W/L = 10 keeps Vsg + Vov below 1.7 V at ss_cold
+XMP4 ncore pcore VDD   VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 mult=1
 
 * wire estimate
 CWN ncore VSS 2f
@@ -35,9 +35,9 @@ CWK kick VSS 2f
 * ----------------------------------------------------------------------------
 * Reference diodes
 * ----------------------------------------------------------------------------
-XMP5 VBN   pcore VDD   VDD sky130_fd_pr__pfet_01v8 W=10  L=1   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=1
+XMP5 VBN   pcore VDD   VDD sky130_fd_pr__pfet_01v8 W=20  L=2   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1
 XMNB VBN   VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=1   L=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1   $ interface device
-XMN6 VBP   ncore VSS   VSS sky130_fd_pr__nfet_01v8 W=2   L=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
+XMN6 VBP   ncore VSS   VSS sky130_fd_pr__nfet_01v8 W=4   L=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 XMPB VBP   VBP   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  mult=1   $ interface device
 
 * ----------------------------------------------------------------------------
@@ -46,12 +46,12 @@ XMPB VBP   VBP   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=
 * Each replica cascode sits on a resistor drop instead of a replica sink. On
 * a constant-gm bias the drop I*R tracks the overdrive of the sinks, so the
 * margin over Vdsat holds across corners.
-XMP7 VBNC  pcore VDD    VDD sky130_fd_pr__pfet_01v8 W=10  L=1   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=1
+XMP7 VBNC  pcore VDD    VDD sky130_fd_pr__pfet_01v8 W=20  L=2   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1
 XMNC VBNC  VBNC  nshift VSS sky130_fd_pr__nfet_01v8 W=1   L=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1  $ replica cascode, bulk at VSS as in the users
 XRNC nshift VSS  VSS        sky130_fd_pr__res_high_po W=1 L=75 mult=1                                            $ 0.25 V at tt
-XMN8 VBPC  ncore VSS    VSS sky130_fd_pr__nfet_01v8 W=2   L=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
+XMN8 VBPC  ncore VSS    VSS sky130_fd_pr__nfet_01v8 W=4   L=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 XMPC VBPC  VBPC  pshift VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  mult=1  $ replica cascode, bulk at VDD as in the users
-XRPC VDD   pshift VSS       sky130_fd_pr__res_high_po W=1 L=110 mult=1                                           $ 0.32 V at tt, 50 mV over Vdsat at ss_cold
+XRPC VDD   pshift VSS       sky130_fd_pr__res_high_po W=1 L=105 mult=1                                           $ 0.32 V at tt, 50 mV over Vdsat at ss_cold
 
 * wire estimate
 CWNS nshift VSS 2f
