@@ -51,7 +51,7 @@ XMNC VBNC  VBNC  nshift VSS sky130_fd_pr__nfet_01v8 W=1   L=0.5 nf=1 ad=0.29  as
 XRNC nshift VSS  VSS        sky130_fd_pr__res_high_po W=1 L=75 mult=1                                            $ 0.25 V at tt
 XMN8 VBPC  ncore VSS    VSS sky130_fd_pr__nfet_01v8 W=4   L=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 XMPC VBPC  VBPC  pshift VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  mult=1  $ replica cascode, bulk at VDD as in the users
-XRPC VDD   pshift VSS       sky130_fd_pr__res_high_po W=1 L=105 mult=1                                           $ 0.32 V at tt, 50 mV over Vdsat at ss_cold
+XRPC VDD   pshift VSS       sky130_fd_pr__res_high_po W=1 L=105 mult=1                                           $ 0.32 V at tt, 60 mV or more over Vdsat at ss_cold
 
 * wire estimate
 CWNS nshift VSS 2f
