@@ -98,8 +98,8 @@ let lclk_rise_ns   = 1e9*(t_lkr - t_ref)
 let lclk_high_ns   = 1e9*(t_lkf - t_lkr)
 let nonoverlap_12_ns = 1e9*(t_p2r - t_p1f)
 let nonoverlap_21_ns = 1e9*(t_p1r2 - t_p2f)
-let early_lead_1_ns  = 1e9*(t_p1f - t_p1ef)
-let early_lead_2_ns  = 1e9*(t_p2f - t_p2ef)
+let early_advance_1_ns  = 1e9*(t_p1f - t_p1ef)
+let early_advance_2_ns  = 1e9*(t_p2f - t_p2ef)
 let early_gap_12_ns  = 1e9*(t_p2e_on - t_p1e_off)
 let early_gap_21_ns  = 1e9*(t_p1e_on - t_p2e_off)
 
@@ -127,8 +127,8 @@ echo "lclk_rise_ns = $&lclk_rise_ns"
 echo "lclk_high_ns = $&lclk_high_ns"
 echo "nonoverlap_12_ns = $&nonoverlap_12_ns"
 echo "nonoverlap_21_ns = $&nonoverlap_21_ns"
-echo "early_lead_1_ns = $&early_lead_1_ns"
-echo "early_lead_2_ns = $&early_lead_2_ns"
+echo "early_advance_1_ns = $&early_advance_1_ns"
+echo "early_advance_2_ns = $&early_advance_2_ns"
 echo "early_gap_12_ns = $&early_gap_12_ns"
 echo "early_gap_21_ns = $&early_gap_21_ns"
 echo "complement_skew_ps = $&complement_skew_ps"

@@ -74,8 +74,8 @@ clockgen_power_uw        228     201     203     264
 
 Every phase ends one gate chain after the CLK edge that causes it, so the
 edges sit 1 ns to 2.5 ns later than the nominal times of the phase plan. The
-phase widths and the gaps between them are as planned. The early phases lead
-their late phases by 0.35 ns to 0.5 ns. The power includes the charging of
+phase widths and the gaps between them are as planned. The early phases fall
+0.35 ns to 0.5 ns ahead of their late phases. The power includes the charging of
 the bench loads, about 195 uW of the figure at tt.
 
 4. How the results were produced
