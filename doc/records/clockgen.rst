@@ -81,11 +81,9 @@ the bench loads, about 195 uW of the figure at tt.
 4. How the results were produced
 --------------------------------
 
-``make clockgen-check`` runs benches/clockgen_check.sp in plain ngspice at
-the four corners, with the kit's corner sections taken from ``$PDK_ROOT``,
-and writes build/clockgen/summary.txt. It fails when a corner prints no value
-for one of its figures. The bench is not registered with signoff, so no row
-holds these figures.
+``make clockgen-check`` runs benches/clockgen_check.sp through ``signoff sim``
+at the four corners. The project rows clock_nonoverlap_12 and
+clock_nonoverlap_21 hold both gaps to at least 0.5 ns in every sign-off run.
 
 Not run: mismatch, supply noise, a CLK duty cycle other than 50 % and the
 generator inside the whole modulator.
