@@ -10,7 +10,7 @@ flash_check: adder gain and weights, flash thresholds referred to V
 .param tper=62.5n
 .param vin_cm=0.9 vout_cm=0.9
 .param cal_vin=0.4 cal_v1=0.1 cal_v2=0.2
-.param ramp_start=-1.02 ramp_step=8m ramp_first=8 ramp_count=256
+.param ramp_start=-1.3 ramp_step=8m ramp_first=8 ramp_count=326
 .param tstop={(ramp_first + ramp_count) * tper}
 .csparam tper={tper} tstop={tstop} cal_vin={cal_vin} cal_v1={cal_v1} cal_v2={cal_v2}
 .csparam ramp_start={ramp_start} ramp_step={ramp_step} ramp_first={ramp_first}
@@ -34,7 +34,7 @@ VP1  P1_SRC  0 PULSE(0 {vdd} 1n    0.2n 0.2n 29.3n {tper})
 VP1B P1B_SRC 0 PULSE({vdd} 0 1n    0.2n 0.2n 29.3n {tper})
 VP2  P2_SRC  0 PULSE(0 {vdd} 31.5n 0.2n 0.2n 30.3n {tper})
 VP2B P2B_SRC 0 PULSE({vdd} 0 31.5n 0.2n 0.2n 30.3n {tper})
-VSTB STB_SRC 0 PULSE(0 {vdd} 30n   0.2n 0.2n 31.8n {tper})
+VSTB STB_SRC 0 PULSE(0 {vdd} 30n   0.2n 0.2n 29.3n {tper})
 VRST RST_SRC 0 PWL(0 0 {2*tper + 10n} 0 {2*tper + 10.2n} {vdd})
 RP1  P1_SRC  P1     50
 RP1B P1B_SRC P1B    50
@@ -42,6 +42,9 @@ RP2  P2_SRC  P2     50
 RP2B P2B_SRC P2B    50
 RSTB STB_SRC STROBE 50
 RRST RST_SRC RST_N  50
+
+* The strobe falls at 59.5 ns, ahead of P2, because the latches' precharge
+* kicks the sum nodes and only the adder's reset can take that charge away.
 
 * ----------------------------------------------------------------------------
 * Inputs

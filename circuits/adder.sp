@@ -6,16 +6,18 @@
 * Transmission gate
 * ----------------------------------------------------------------------------
 * Low-Vt devices, because a gate of standard devices near mid-rail at 1.7 V
-* and -40 C conducts through one nearly-off device only.
+* and -40 C conducts through one nearly-off device only. The gates are far
+* wider than settling needs, so the bottom plates hold while the latches
+* fire and the sum nodes take less of their gate charge.
 
 .subckt adder_tg A B CK CKB VDD VSS
-XMN A CK  B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMN A CK  B VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=1
+XMP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 mult=1
 .ends adder_tg
 
 .subckt adder_tg_wide A B CK CKB VDD VSS
-XMN A CK  B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 $ four units on this gate
-XMP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMN A CK  B VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=2.90 pd=18.32 ps=22.90 mult=1 $ four units on this gate
+XMP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22 mult=1
 .ends adder_tg_wide
 
 * ----------------------------------------------------------------------------

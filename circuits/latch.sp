@@ -26,8 +26,18 @@ XM0  TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=
 * input pairs
 XM1A XA INP  TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1 $ 3.2 um2 per device sets the offset, L = 0.5 for speed
 XM1B XB INN  TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
-XM2A XA REFN TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
-XM2B XB REFP TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
+XM2A XA GREFN TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
+XM2B XB GREFP TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
+
+* reference isolation
+* The sum nodes float while the latches fire, so their common mode drops with
+* the gate charge of the signal pair. Each reference gate gets one adder unit
+* of its own behind a slow resistor, so it drops by the same amount and both
+* pairs keep equal gm through the decision.
+XRRP REFP GREFP VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1 $ about 50 kohm, 8 ns with the unit
+XRRN REFN GREFN VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1
+XCRP GREFP VSS sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1 $ below a unit, as the sum nodes also drop through the switches
+XCRN GREFN VSS sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1
 
 * regeneration
 XM3A OA OB XA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
