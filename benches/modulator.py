@@ -11,10 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from macrosigma import dcmean, ngspice, waveforms  # noqa: E402
 
-PERIOD = 62.5e-9
-SETTLE = 16
-COUNTED = 256
-SAMPLE_AT = 55e-9  # mid-P2, when SEL drives the DAC
+DECK = ngspice.ROOT / "benches" / "modulator_dc.sp"
+SAMPLE_AT = 55e-9  # late in P2, when SEL drives the DAC
 
 
 def main():
@@ -27,6 +25,10 @@ def main():
     vrefp = float(ngspice.environment("SIGNOFF_VREFP"))
     vrefn = float(ngspice.environment("SIGNOFF_VREFN"))
 
+    period = ngspice.deck_parameter(DECK, "period")
+    settle = int(ngspice.deck_parameter(DECK, "settle"))
+    counted = int(ngspice.deck_parameter(DECK, "counted"))
+
     # Run folder
     image = ngspice.ROOT / "build" / "rtl" / "dwa_cosim.vvp"
     if not image.is_file():
@@ -36,7 +38,7 @@ def main():
     link.symlink_to(image)
 
     # Netlist first, so that its cells win over the deck's own includes
-    body = ngspice.deck_body(ngspice.ROOT / "benches" / "modulator_dc.sp",
+    body = ngspice.deck_body(DECK,
                              {"dc_input": repr(dc_input), "vin_cm": repr(vin_cm)})
     text = "\n".join(["modulator_dc", f".include {header}", f".include {netlist}", body, ".end", ""])
     log, cpu = ngspice.run(text, folder, "modulator_dc")
@@ -48,7 +50,7 @@ def main():
     # Sampled logic
     wave = waveforms.read_wrdata(folder / "digital.txt")
     time = wave["time"]
-    instants = [period * PERIOD + SAMPLE_AT for period in range(SETTLE + COUNTED)]
+    instants = [index * period + SAMPLE_AT for index in range(settle + counted)]
 
     def bits(prefix, count):
         columns = [waveforms.logic_levels(waveforms.sample(time, wave[f"{prefix}{index}"], instants), vdd)
@@ -62,14 +64,14 @@ def main():
     edges = [edge for edge in waveforms.rising_edges(time, wave["xdut.lclk"], vdd / 2) if edge > release[0]]
     # The pointer's two-stage reset synchronizer lets it step from the third edge on.
     running = edges[2:]
-    steps = [any(instant < edge <= instant + PERIOD for edge in running) for instant in instants]
-    first = next(period for period, instant in enumerate(instants) if instant > release[0])
+    steps = [any(instant < edge <= instant + period for edge in running) for instant in instants]
+    first = next(index for index, instant in enumerate(instants) if instant > release[0])
     report = dcmean.check_dwa(thermo, sel, code, steps, first)
     for message in report.messages:
         print(f"# dwa: {message}")
 
     # Figures
-    codes = [None if None in bits_ else sum(bit << index for index, bit in enumerate(bits_)) for bits_ in code[SETTLE:]]
+    codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
     power = dcmean.supply_power_mw([(vdd, found["idd_avg"]), (vrefp, found["irefp_avg"]), (vrefn, found["irefn_avg"])])
     print(f"mean_error_pct = {dcmean.mean_error_pct(codes, dc_input):.4f}")
     print(f"code_mean = {sum(codes) / len(codes):.4f}")

@@ -44,27 +44,31 @@ rrst    rst_src  RST_N 50
 
 xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 
+* The flash outputs start at mid-rail, the worst case for the logic's bridges.
+.ic v(xdut.D0)={vdd / 2} v(xdut.D1)={vdd / 2} v(xdut.D2)={vdd / 2} v(xdut.D3)={vdd / 2}
++   v(xdut.D4)={vdd / 2} v(xdut.D5)={vdd / 2} v(xdut.D6)={vdd / 2}
+
 .model dwa_logic d_cosim simulation="ivlng" sim_args=["./dwa_cosim.vvp"]
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The output step also caps the time step at 0.5 ns, which the sampling of
-* the digital nodes relies on. Averages cover the 256 counted periods, from
-* 1 us to 17 us.
+* Averages cover the counted periods. The digital nodes are resampled on a
+* 0.5 ns grid for the period samples, and the time step is held to 5 ns.
 
-.tran 0.5n {(settle + counted) * period}
+.tran 0.5n {(settle + counted) * period} 0 5n
+
+.meas tran idd_avg   avg i(vvdd)   from={settle * period} to={(settle + counted) * period}
+.meas tran irefp_avg avg i(vvrefp) from={settle * period} to={(settle + counted) * period}
+.meas tran irefn_avg avg i(vvrefn) from={settle * period} to={(settle + counted) * period}
+.meas tran vrefp_pin avg v(VREFP)  from={settle * period} to={(settle + counted) * period}
+.meas tran vrefn_pin avg v(VREFN)  from={settle * period} to={(settle + counted) * period}
 
 .control
 save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn)
 run
-meas tran idd_avg   avg i(vvdd)   from=1u to=17u
-meas tran irefp_avg avg i(vvrefp) from=1u to=17u
-meas tran irefn_avg avg i(vvrefn) from=1u to=17u
-meas tran vrefp_pin avg v(VREFP)  from=1u to=17u
-meas tran vrefn_pin avg v(VREFN)  from=1u to=17u
 let time_points = length(time)
 print time_points
 linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N

@@ -43,6 +43,18 @@ def deck_body(path, replace=None):
     return "\n".join(body)
 
 
+def deck_parameter(path, name):
+    """A plain number given to name on a .param line of the deck."""
+    text = Path(path).read_text()
+    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([-+\d.eE]+)([a-z]*)\s*$", text)
+    if not match:
+        raise SimulationError(f"{path}: no .param {name} with a plain value")
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}.get(match[2].lower())
+    if scale is None:
+        raise SimulationError(f"{path}: .param {name} has an unknown suffix {match[2]}")
+    return float(match[1]) * scale
+
+
 def run(deck_text, folder, name):
     """Run one deck in folder; returns (log text, CPU seconds of ngspice)."""
     folder = Path(folder)

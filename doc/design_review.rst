@@ -1,0 +1,139 @@
+.. ===========================================================================
+.. design_review.rst    design review findings and their coverage
+.. ===========================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the requirements and the plan. Each finding below was shown with a concrete
+failing case, and the plan was fixed before design started. A second reading
+of the plan added findings R2-1 and R2-2. The last column says whether the
+covering test or run has been run on the current design, and what it gave.
+
+The table lists every finding with its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - DR-1
+     - pfet_01v8 input pairs at an input common mode of 0.5 V leave the tail
+       source no headroom at ss_cold, 1.7 V, so the OTA loses its gm.
+     - high
+     - Input pairs are pfet_01v8_lvt. The input common-mode range is stated.
+     - Tail headroom and saturation figures of integrator1_loop and
+       integrator2_loop at every corner, at input common modes of 0.8, 0.9
+       and 1.0 V (project rows on integrator 1).
+     - STATUS_DR1
+   * - DR-2
+     - Phase margin sized for P2 alone leaves about 43 degrees in P1, where
+       the feedback factor is 0.86 and the load 0.8 pF.
+     - medium
+     - Both phases are stated. The loop benches report the lower margin.
+     - integrator1_loop and integrator2_loop in both phases at every corner.
+     - STATUS_DR2
+   * - DR-3
+     - Standard-Vt transmission gates near mid-supply conduct through a
+       nearly-off device at ss_cold, leaving up to 14 mV of code-dependent
+       error on a DAC unit.
+     - high
+     - Every gate that passes 0.4 V to 1.4 V is lvt and sized from its Ron(V)
+       curve at ss_cold.
+     - ``make ron-sweep`` at every corner, dc_mean at ss_cold, ``make
+       modulator-fs02`` at +/-0.2 FS.
+     - STATUS_DR3
+   * - DR-4
+     - A whole-circuit run of about 500 BSIM4 devices can take 8 CPU minutes,
+       which pushes CI past its time.
+     - high
+     - The whole-circuit run must stay under 3 CPU minutes, and the CI budget
+       counts runs as signoff expands them.
+     - The modulator bench prints cpu_s and time_points.
+     - STATUS_DR4
+   * - DR-5
+     - Adder units of 50 fF leave about 7 fF of latch input, so the latch
+       offset reaches 8 mV sigma against a 36 mV threshold step.
+     - high
+     - Adder unit equal to the DAC unit, latch sigma at most 4 mV, and a
+       residue line in the DC budget.
+     - ``make flash-mismatch``, then dc_mean_mismatch.
+     - STATUS_DR5
+   * - DR-6
+     - Integrating the OTA density over the band alone misses the sampled
+       white noise, the drawn capacitance overstates Cu at ff_hot, and
+       input-referring every switched capacitor overstates the noise.
+     - medium
+     - A three-term estimate: kT/C at the corner's capacitance, white density
+       times the P2 noise bandwidth, and flicker in band.
+     - tests/test_noise.py (known density and time constant, Cu at ff_hot,
+       missing and garbled input), the noise bench at every corner.
+     - STATUS_DR6
+   * - DR-7
+     - A 0.2 mA ladder through the 10 ohm reference sources moves full scale
+       by 4.6 mV at ff_hot.
+     - medium
+     - Ladder current at most 30 uA at ff_hot, MIM decoupling of its taps.
+     - The modulator bench prints ladder_ua and ref_drop_mv.
+     - STATUS_DR7
+   * - DR-8
+     - An AC run of a switched-capacitor block held in one phase has no DC
+       level at its virtual ground or CMFB node, so an OTA that is off can
+       show 90 degrees.
+     - high
+     - Operating point from a clocked transient held through 1 Tohm, loop
+       broken by a probe closed at DC, margin read as 0 when the common modes
+       or the DC loop gain are off.
+     - Both loop rows at every corner, and the planted fault
+       cmfb_sense_open, which must fail cm_phase_margin.
+     - STATUS_DR8
+   * - DR-9
+     - A beta multiplier stuck at zero current reads 0 % against its own
+       final value.
+     - high
+     - Final currents from a forced-on run, ramps run 50 us past full supply,
+       no reset input, and 100 % when a reference is below half its design
+       value.
+     - startup at every corner and both ramps, and the planted fault
+       bias_no_startup.
+     - STATUS_DR9
+   * - DR-10
+     - An unknown state at the bridges makes the pointer unknown for the
+       whole run, and a clock edge through it reaches Icarus twice.
+     - medium
+     - Single-threshold input bridges, a detectable level for an unknown
+       output, reset of the latches and the logic with RST_N.
+     - The modulator bench counts dwa_errors and dwa_unknowns in every
+       period, with the flash latches started at mid-rail.
+     - STATUS_DR10
+   * - R2-1
+     - The flash gives D[0:6] and the logic takes thermo[6:0]. Connected by
+       position the ones start at the wrong end, a unit is used twice and
+       another never, and no row notices.
+     - high
+     - D0 is the lowest threshold, thermo[i] = D[i], SEL[i] = sel[i], and the
+       d_cosim wrapper names each bit in node order. The modulator bench
+       counts a period as a DWA error when the cumulative use counts of two
+       units differ by more than one.
+     - Project row dwa_in_circuit on dwa_errors, and tests/test_dcmean.py,
+       where a reversed selection must fail.
+     - STATUS_R21
+   * - R2-2
+     - OTA1's input common mode settles at VCMI + 0.9 V - Vin,cm, so 0.4 V to
+       0.6 V over the allowed input common mode, and no bench runs at 0.8 V
+       or 1.0 V.
+     - medium
+     - OTA1 is specified for 0.4 V to 0.6 V. Its benches take vin_cm, and the
+       loop guard centres on VCMI + 0.9 V - vin_cm.
+     - Project rows on settling, phase margin and DC mean at vin_cm = 0.8 V
+       and 1.0 V.
+     - STATUS_R22
