@@ -55,8 +55,11 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 * ----------------------------------------------------------------------------
 * Averages cover the counted periods. The digital nodes are resampled on a
 * 0.5 ns grid for the period samples, and the time step is held to 5 ns.
+* The control section ends with quit, because ngspice in batch mode would
+* otherwise run the transient a second time with the co-simulation spent.
 
-.tran 0.5n {(settle + counted) * period} 0 5n
+.options klu
+.csparam tstop = {(settle + counted) * period}
 
 .meas tran idd_avg   avg i(vvdd)   from={settle * period} to={(settle + counted) * period}
 .meas tran irefp_avg avg i(vvrefp) from={settle * period} to={(settle + counted) * period}
@@ -68,13 +71,14 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn)
-run
+tran 0.5n $&tstop 0 5n
 let time_points = length(time)
 print time_points
 linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 set wr_singlescale
 set wr_vecnames
 wrdata digital.txt CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+quit
 .endc
 
 .end
