@@ -48,7 +48,10 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 .ic v(xdut.D0)={vdd / 2} v(xdut.D1)={vdd / 2} v(xdut.D2)={vdd / 2} v(xdut.D3)={vdd / 2}
 +   v(xdut.D4)={vdd / 2} v(xdut.D5)={vdd / 2} v(xdut.D6)={vdd / 2}
 
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["./dwa_cosim.vvp"]
+* d_cosim drops output events that fall inside its own delay, which the flash
+* outputs do when several latches resolve within a nanosecond. The 2 ns logic
+* delay therefore sits in the input bridge, and the model's own is 1 ps.
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["./dwa_cosim.vvp"] delay=1e-12
 
 * ----------------------------------------------------------------------------
 * Run
