@@ -83,6 +83,7 @@ def main():
     print(f"ref_drop_mv = {((vrefp - vrefn) - (found['vrefp_pin'] - found['vrefn_pin'])) * 1e3:.4f}")
     if "ladder_ua" in found:
         print(f"ladder_ua = {found['ladder_ua']:.3f}")
+    print(f"cosim_reversals = {ngspice.reversals(log)}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {int(found['time_points'])}")
 

@@ -14,6 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|cannot open|could not find", re.I | re.M)
 
+# d_cosim cannot abandon a time step, so Icarus reports the analog step that
+# ngspice rejects after an input event as a time reversal of some tens of ps.
+# These lines are counted, not fatal; the DWA check of every period judges
+# whether the logic's outputs stayed right.
+REVERSAL = re.compile(r"^Error: time reversal \(\S+\) in Icarus Shim VPI!$", re.M)
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or wrote a log with an error in it."""
@@ -69,9 +75,14 @@ def run(deck_text, folder, name):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
-    if found := FATAL.search(text):
+    if found := FATAL.search(REVERSAL.sub("", text)):
         raise SimulationError(f"ngspice: {found.group(0).strip()}; see {log}")
     return text, cpu
+
+
+def reversals(text):
+    """How many time reversals Icarus reported in a log."""
+    return len(REVERSAL.findall(text))
 
 
 def measures(text):
