@@ -60,6 +60,8 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 * 0.5 ns grid for the period samples, and the time step is held to 5 ns.
 * The control section ends with quit, because ngspice in batch mode would
 * otherwise run the transient a second time with the co-simulation spent.
+* XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the run
+* time for no gain here, so xtrtol restores the analog default.
 
 .options klu
 .csparam tstop = {(settle + counted) * period}
@@ -74,6 +76,7 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn)
+set xtrtol=7
 tran 0.5n $&tstop 0 5n
 let time_points = length(time)
 print time_points
