@@ -24,14 +24,14 @@ Xdac  VDD VSS VINP VINN VREFP VREFN TOPP TOPN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 P1 P1B P2 P2B dac
 
 * top-plate switches
-XMtcpn    TOPP    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=24    L=0.15 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1  $ in series with the loop, 1 pF of units
-XMtcpp    TOPP    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=24    L=0.35 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
-XMtcnn    TOPN    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=24    L=0.15 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
-XMtcnp    TOPN    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=24    L=0.35 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
-XMtspn    TOPP    P2E     sump    VSS  sky130_fd_pr__nfet_01v8_lvt W=24    L=0.15 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
-XMtspp    TOPP    P2EB    sump    VDD  sky130_fd_pr__pfet_01v8_lvt W=24    L=0.35 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
-XMtsnn    TOPN    P2E     sumn    VSS  sky130_fd_pr__nfet_01v8_lvt W=24    L=0.15 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
-XMtsnp    TOPN    P2EB    sumn    VDD  sky130_fd_pr__pfet_01v8_lvt W=24    L=0.35 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6 mult=1
+XMtcpn    TOPP    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1  $ in series with the loop, 1 pF of units
+XMtcpp    TOPP    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtcnn    TOPN    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtcnp    TOPN    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtspn    TOPP    P2E     sump    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtspp    TOPP    P2EB    sump    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtsnn    TOPN    P2E     sumn    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtsnp    TOPN    P2EB    sumn    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
 
 * ----------------------------------------------------------------------------
 * integrating capacitors
@@ -74,10 +74,18 @@ Cbin      OUTN    VSS 54.6f
 * ----------------------------------------------------------------------------
 XMrsn     rst     RST_N   VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.65  L=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 mult=1
 XMrsp     rst     RST_N   VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.3   L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 mult=1
-XMrspn    sump    rst     OUTP    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrspp    sump    RST_N   OUTP    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMrsnn    sumn    rst     OUTN    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrsnp    sumn    RST_N   OUTN    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+* Reset holds the summing nodes at VCMI and ties both outputs to CMC, which
+* makes the sinks diodes and leaves the outputs near VCM with the sense
+* capacitors almost at their final charge. A short across Ci1 would leave
+* the summing nodes at VCM, and outputs tied to the VCM tap would drag it.
+XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMrspp    sump    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMrsnn    sumn    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMrsnp    sumn    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMropn    OUTP    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMropp    OUTP    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMronn    OUTN    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMronp    OUTN    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 
 * ----------------------------------------------------------------------------
 * wire estimate

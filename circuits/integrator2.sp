@@ -56,10 +56,14 @@ Cbin      OUTN    VSS 9f
 * ----------------------------------------------------------------------------
 XMrsn     rst     RST_N   VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.65  L=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 mult=1
 XMrsp     rst     RST_N   VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.3   L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 mult=1
-XMrspn    sump    rst     OUTP    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMrspp    sump    RST_N   OUTP    VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrsnn    sumn    rst     OUTN    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMrsnp    sumn    RST_N   OUTN    VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+XMrspp    sump    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMrsnn    sumn    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+XMrsnp    sumn    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMropn    OUTP    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+XMropp    OUTP    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMronn    OUTN    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+XMronp    OUTN    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 
 * ----------------------------------------------------------------------------
 * wire estimate

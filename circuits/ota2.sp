@@ -5,27 +5,27 @@
 .subckt ota2 VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBNC
 
 * tail source
-XM0  tail  VBP  VDD   VDD   sky130_fd_pr__pfet_01v8     W=20 L=0.5 nf=4  ad=2.90 as=4.35 pd=21.16 ps=31.74 mult=1  $ 80 uA
+XM0   tail  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=20   L=0.5 nf=4  ad=2.9 as=4.35 pd=21.2 ps=31.7 mult=1  $ 80 uA
 
 * input pair
-XM1  foldn INP  tail  tail  sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4  ad=5.80 as=8.70 pd=41.16 ps=61.74 mult=1
-XM2  foldp INN  tail  tail  sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4  ad=5.80 as=8.70 pd=41.16 ps=61.74 mult=1
+XM1   foldn INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=40   L=0.5 nf=4  ad=5.8 as=8.7 pd=41.2 ps=61.7 mult=1
+XM2   foldp INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=40   L=0.5 nf=4  ad=5.8 as=8.7 pd=41.2 ps=61.7 mult=1
 
 * sinks under common-mode control
-XM3  foldp CMC  VSS   VSS   sky130_fd_pr__nfet_01v8     W=10 L=0.5 nf=2  ad=1.45 as=2.90 pd=10.58 ps=21.16 mult=1  $ 100 uA
-XM4  foldn CMC  VSS   VSS   sky130_fd_pr__nfet_01v8     W=10 L=0.5 nf=2  ad=1.45 as=2.90 pd=10.58 ps=21.16 mult=1
+XM3   foldp CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=10   L=0.5 nf=1  ad=2.9 as=2.9 pd=20.6 ps=20.6 mult=1  $ 100 uA
+XM4   foldn CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=10   L=0.5 nf=1  ad=2.9 as=2.9 pd=20.6 ps=20.6 mult=1
 
 * nMOS cascodes
-XM5  OUTP  VBNC foldp VSS   sky130_fd_pr__nfet_01v8     W=6  L=0.5 nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1  $ 60 uA
-XM6  OUTN  VBNC foldn VSS   sky130_fd_pr__nfet_01v8     W=6  L=0.5 nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1
+XM5   OUTP  VBNC  foldp VSS   sky130_fd_pr__nfet_01v8     W=6    L=0.5 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6 mult=1  $ 60 uA
+XM6   OUTN  VBNC  foldn VSS   sky130_fd_pr__nfet_01v8     W=6    L=0.5 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6 mult=1
 
 * pMOS cascodes
-XM7  OUTP  VBPC topp  VDD   sky130_fd_pr__pfet_01v8     W=15 L=0.5 nf=2  ad=2.18 as=4.35 pd=15.58 ps=31.16 mult=1
-XM8  OUTN  VBPC topn  VDD   sky130_fd_pr__pfet_01v8     W=15 L=0.5 nf=2  ad=2.18 as=4.35 pd=15.58 ps=31.16 mult=1
+XM7   OUTP  VBPC  topp  VDD   sky130_fd_pr__pfet_01v8     W=15   L=0.5 nf=2  ad=2.17 as=4.35 pd=15.6 ps=31.2 mult=1
+XM8   OUTN  VBPC  topn  VDD   sky130_fd_pr__pfet_01v8     W=15   L=0.5 nf=2  ad=2.17 as=4.35 pd=15.6 ps=31.2 mult=1
 
 * top sources
-XM9  topp  VBP  VDD   VDD   sky130_fd_pr__pfet_01v8     W=15 L=0.5 nf=2  ad=2.18 as=4.35 pd=15.58 ps=31.16 mult=1  $ 60 uA
-XM10 topn  VBP  VDD   VDD   sky130_fd_pr__pfet_01v8     W=15 L=0.5 nf=2  ad=2.18 as=4.35 pd=15.58 ps=31.16 mult=1
+XM9   topp  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=15   L=0.5 nf=2  ad=2.17 as=4.35 pd=15.6 ps=31.2 mult=1  $ 60 uA
+XM10  topn  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=15   L=0.5 nf=2  ad=2.17 as=4.35 pd=15.6 ps=31.2 mult=1
 
 * wire estimate
 Cw1  tail  VSS  3f
