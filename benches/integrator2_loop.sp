@@ -169,10 +169,11 @@ let cm_min_db = 20
 tran 0.05n 437.5n 0 0.05n
 set tranplot = $curplot
 meas tran vddv find v(VDD) at=1n
-let pm_all = 1000
-let cm_all = 1000
-let head_all = 1000
-let sat_all = 1
+* Results that outlive one plot are kept as variables.
+set pm_all = 1000
+set cm_all = 1000
+set head_all = 1000
+set sat_all = 1
 
 * ----------------------------------------------------------------------------
 * end of P1, 404.5 ns
@@ -263,6 +264,16 @@ end
 if abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vdsat])
   let sat = 0
 end
+set opbad = 0
+if cm_err gt 0.05 or in_err gt 0.05
+  set opbad = 1
+end
+if head lt $head_all
+  set head_all = $&head
+end
+if sat lt $sat_all
+  set sat_all = $&sat
+end
 echo "outcm_p1_v = $&outcm"
 echo "incm_p1_v = $&incm"
 echo "tail_headroom_p1_v = $&head"
@@ -342,7 +353,7 @@ while i < npt - 1
 end
 let dm_gain = gdc
 let dm_pm = pm
-let dm_fx = fx
+let dm_fx = fx / 1e6
 
 * common-mode return ratio from the port impedances
 let zcc = {$cmc}.vc
@@ -370,13 +381,13 @@ while i < npt - 1
 end
 let cm_gain = gdc
 let cm_pm = pm
-let cm_fx = fx
+let cm_fx = fx / 1e6
 
 * guard: a wrong operating point or a low DC loop gain reads as no margin
-if cm_err gt 0.05 or in_err gt 0.05 or dm_gain lt dm_min_db
+if $opbad eq 1 or dm_gain lt dm_min_db
   let dm_pm = 0
 end
-if cm_err gt 0.05 or in_err gt 0.05 or cm_gain lt cm_min_db
+if $opbad eq 1 or cm_gain lt cm_min_db
   let cm_pm = 0
 end
 echo "dm_loop_gain_p1_db = $&dm_gain"
@@ -385,17 +396,11 @@ echo "dm_crossover_p1_mhz = $&dm_fx"
 echo "cm_crossover_p1_mhz = $&cm_fx"
 echo "pm_p1_deg = $&dm_pm"
 echo "cm_pm_p1_deg = $&cm_pm"
-if dm_pm lt pm_all
-  let pm_all = dm_pm
+if dm_pm lt $pm_all
+  set pm_all = $&dm_pm
 end
-if cm_pm lt cm_all
-  let cm_all = cm_pm
-end
-if head lt head_all
-  let head_all = head
-end
-if sat lt sat_all
-  let sat_all = sat
+if cm_pm lt $cm_all
+  set cm_all = $&cm_pm
 end
 
 * ----------------------------------------------------------------------------
@@ -487,6 +492,16 @@ end
 if abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vdsat])
   let sat = 0
 end
+set opbad = 0
+if cm_err gt 0.05 or in_err gt 0.05
+  set opbad = 1
+end
+if head lt $head_all
+  set head_all = $&head
+end
+if sat lt $sat_all
+  set sat_all = $&sat
+end
 echo "outcm_p2_v = $&outcm"
 echo "incm_p2_v = $&incm"
 echo "tail_headroom_p2_v = $&head"
@@ -566,7 +581,7 @@ while i < npt - 1
 end
 let dm_gain = gdc
 let dm_pm = pm
-let dm_fx = fx
+let dm_fx = fx / 1e6
 
 * common-mode return ratio from the port impedances
 let zcc = {$cmc}.vc
@@ -594,13 +609,13 @@ while i < npt - 1
 end
 let cm_gain = gdc
 let cm_pm = pm
-let cm_fx = fx
+let cm_fx = fx / 1e6
 
 * guard: a wrong operating point or a low DC loop gain reads as no margin
-if cm_err gt 0.05 or in_err gt 0.05 or dm_gain lt dm_min_db
+if $opbad eq 1 or dm_gain lt dm_min_db
   let dm_pm = 0
 end
-if cm_err gt 0.05 or in_err gt 0.05 or cm_gain lt cm_min_db
+if $opbad eq 1 or cm_gain lt cm_min_db
   let cm_pm = 0
 end
 echo "dm_loop_gain_p2_db = $&dm_gain"
@@ -609,22 +624,16 @@ echo "dm_crossover_p2_mhz = $&dm_fx"
 echo "cm_crossover_p2_mhz = $&cm_fx"
 echo "pm_p2_deg = $&dm_pm"
 echo "cm_pm_p2_deg = $&cm_pm"
-if dm_pm lt pm_all
-  let pm_all = dm_pm
+if dm_pm lt $pm_all
+  set pm_all = $&dm_pm
 end
-if cm_pm lt cm_all
-  let cm_all = cm_pm
-end
-if head lt head_all
-  let head_all = head
-end
-if sat lt sat_all
-  let sat_all = sat
+if cm_pm lt $cm_all
+  set cm_all = $&cm_pm
 end
 
-echo "pm_deg = $&pm_all"
-echo "cm_pm_deg = $&cm_all"
-echo "tail_headroom_v = $&head_all"
-echo "saturated = $&sat_all"
+echo "pm_deg = $pm_all"
+echo "cm_pm_deg = $cm_all"
+echo "tail_headroom_v = $head_all"
+echo "saturated = $sat_all"
 .endc
 .end
