@@ -56,19 +56,19 @@ Vrst   rsts   0 DC 0 PWL(0 0 126n 0 126.2n {vdd})
 Rrst   rsts   RST_N 50
 
 * ----------------------------------------------------------------------------
-* selection
+* selection, 1.5 ns after P2 rises
 * ----------------------------------------------------------------------------
-* Four units high and three low, so every P2 moves the output by -71 mV and
-* the loops are seen away from zero output.
-Vselh selh  0 {vdd}
-Vsell sell  0 0
-Rs0   selh  SEL0  50
-Rs1   selh  SEL1  50
-Rs2   selh  SEL2  50
-Rs3   selh  SEL3  50
-Rs4   sell  SEL4  50
-Rs5   sell  SEL5  50
-Rs6   sell  SEL6  50
+* All units low, high, high, low, low from the third period on. The output
+* steps by a full-scale 0.5 V in every P2, and the last P2 ends on a step
+* from 0 to +0.5 V, where a common-mode error of the CMFB shows most.
+Vsel  sels  0 DC 0 PWL(0 0 220.4n 0 220.6n {vdd} 345.4n {vdd} 345.6n 0)
+Rs0   sels  SEL0  50
+Rs1   sels  SEL1  50
+Rs2   sels  SEL2  50
+Rs3   sels  SEL3  50
+Rs4   sels  SEL4  50
+Rs5   sels  SEL5  50
+Rs6   sels  SEL6  50
 
 * ----------------------------------------------------------------------------
 * device under test and its load
@@ -282,13 +282,7 @@ end
 if abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
-if abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
 if abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
 if abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
@@ -510,13 +504,7 @@ end
 if abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
-if abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
 if abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
 if abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])

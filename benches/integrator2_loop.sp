@@ -237,13 +237,7 @@ end
 if abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
-if abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
 if abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
 if abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
@@ -465,13 +459,7 @@ end
 if abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
-if abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3b.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
 if abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4b.msky130_fd_pr__nfet_01v8[vdsat])
   let sat = 0
 end
 if abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])

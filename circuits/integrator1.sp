@@ -14,7 +14,7 @@
 * amplifier and common-mode feedback
 * ----------------------------------------------------------------------------
 * sump is the summing node of the OUTP side, so it drives the inverting input
-Xota  VDD VSS sumn sump OUTP OUTN CMC VBP VBPC VBN VBNC ota1
+Xota  VDD VSS sumn sump OUTP OUTN CMC VBP VBPC VBNC ota1
 Xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P2 P2B cmfb
 
 * ----------------------------------------------------------------------------

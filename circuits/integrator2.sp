@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 * amplifier and common-mode feedback
 * ----------------------------------------------------------------------------
-Xota  VDD VSS sumn sump OUTP OUTN CMC VBP VBPC VBN VBNC ota2
+Xota  VDD VSS sumn sump OUTP OUTN CMC VBP VBPC VBNC ota2
 Xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P2 P2B cmfb
 
 * ----------------------------------------------------------------------------

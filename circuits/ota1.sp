@@ -4,10 +4,10 @@
 
 * Sources and sinks mirror the bias diodes at L = 0.5 um. Their widths come
 * from the current densities at their own drain voltages, which differ from
-* the narrow diodes by up to 25 %, so that the CMC half of the sinks balances
-* near VBN and the output common mode stays near VCM.
+* the narrow diodes by up to 25 %, so that the sinks balance near CMC = VBN
+* and the output common mode stays near VCM.
 
-.subckt ota1 VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBNC
+.subckt ota1 VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBNC
 
 * tail source
 XM0   tail  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=92   L=0.5 nf=16 ad=13.3 as=15 pd=96.6 ps=109 mult=1  $ 320 uA
@@ -18,12 +18,9 @@ XM0   tail  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=92   L=0.5 nf=16 ad=
 XM1   foldn INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=240  L=0.35 nf=20 ad=34.8 as=38.3 pd=246 ps=270 mult=1  $ 84 um2 for the offset budget
 XM2   foldp INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=240  L=0.35 nf=20 ad=34.8 as=38.3 pd=246 ps=270 mult=1
 
-* sinks, half of each under common-mode control
-* The fixed half keeps the CMC node small, so the CMFB refresh converges fast.
-XM3   foldp CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=14.4 L=0.5 nf=2  ad=2.09 as=4.18 pd=15 ps=30 mult=1  $ 325 uA in both halves
-XM3b  foldp VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     W=14.4 L=0.5 nf=2  ad=2.09 as=4.18 pd=15 ps=30 mult=1
-XM4   foldn CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=14.4 L=0.5 nf=2  ad=2.09 as=4.18 pd=15 ps=30 mult=1
-XM4b  foldn VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     W=14.4 L=0.5 nf=2  ad=2.09 as=4.18 pd=15 ps=30 mult=1
+* sinks under common-mode control
+XM3   foldp CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=28.8 L=0.5 nf=4  ad=4.18 as=6.26 pd=30 ps=44.9 mult=1  $ 325 uA
+XM4   foldn CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=28.8 L=0.5 nf=4  ad=4.18 as=6.26 pd=30 ps=44.9 mult=1
 
 * nMOS cascodes
 XM5   OUTP  VBNC  foldp VSS   sky130_fd_pr__nfet_01v8     W=16.5 L=0.5 nf=2  ad=2.39 as=4.78 pd=17.1 ps=34.2 mult=1  $ 165 uA

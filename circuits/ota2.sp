@@ -2,7 +2,7 @@
 * ota2.sp    folded-cascode OTA of the second integrator
 * ============================================================================
 
-.subckt ota2 VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBNC
+.subckt ota2 VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBNC
 
 * tail source
 XM0   tail  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=23   L=0.5 nf=4  ad=3.33 as=5 pd=24.2 ps=36.2 mult=1  $ 80 uA
@@ -11,12 +11,9 @@ XM0   tail  VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=23   L=0.5 nf=4  ad=
 XM1   foldn INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=40   L=0.5 nf=4  ad=5.8 as=8.7 pd=41.2 ps=61.7 mult=1
 XM2   foldp INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=40   L=0.5 nf=4  ad=5.8 as=8.7 pd=41.2 ps=61.7 mult=1
 
-* sinks, half of each under common-mode control
-* The fixed half keeps the CMC node small, so the CMFB refresh converges fast.
-XM3   foldp CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4.4  L=0.5 nf=1  ad=1.28 as=1.28 pd=9.38 ps=9.38 mult=1  $ 100 uA in both halves
-XM3b  foldp VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4.4  L=0.5 nf=1  ad=1.28 as=1.28 pd=9.38 ps=9.38 mult=1
-XM4   foldn CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4.4  L=0.5 nf=1  ad=1.28 as=1.28 pd=9.38 ps=9.38 mult=1
-XM4b  foldn VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4.4  L=0.5 nf=1  ad=1.28 as=1.28 pd=9.38 ps=9.38 mult=1
+* sinks under common-mode control
+XM3   foldp CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=8.8  L=0.5 nf=1  ad=2.55 as=2.55 pd=18.2 ps=18.2 mult=1  $ 100 uA
+XM4   foldn CMC   VSS   VSS   sky130_fd_pr__nfet_01v8     W=8.8  L=0.5 nf=1  ad=2.55 as=2.55 pd=18.2 ps=18.2 mult=1
 
 * nMOS cascodes
 XM5   OUTP  VBNC  foldp VSS   sky130_fd_pr__nfet_01v8     W=6    L=0.5 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6 mult=1  $ 60 uA
