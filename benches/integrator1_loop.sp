@@ -207,8 +207,9 @@ Icm   0 xdut.cmc DC 0 AC 0
 .save all
 
 .control
-* design values of the DC loop gain
-let dm_min_db = 40
+* design values of the DC loop gain: the OTA gain must reach the
+* oversampling ratio (36 dB) at a feedback factor near 0.6
+let dm_min_db = 34
 let cm_min_db = 20
 
 tran 0.05n 437.5n 0 0.05n

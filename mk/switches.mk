@@ -47,7 +47,7 @@ xdac  VDD 0 vs vs vs vs tpd tnd sel 0 0 0 0 0 0 p1 p1b p2 p2b dac
 Id    0 xdac.bp0 DC 1u
 
 * top-plate gate of integrator 1
-xint  VDD 0 fix fix fix fix fix vs 0 0 0 0 0 0 0 0 VDD 0 p1e p1eb 0 VDD 0 VDD rstn
+xint  VDD 0 fix fix fix fix fix vs 0 0 0 0 0 0 0 0 VDD p1e p1eb 0 VDD 0 VDD rstn
 + outp outn vb vb vb vb integrator1
 It    0 xint.topp DC 1u
 
@@ -84,7 +84,7 @@ endef
 
 ron-sweep:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	@mkdir -p $(RON_DIR)
+	$(shell mkdir -p $(RON_DIR))
 	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(RON_DIR)/.spiceinit
 	$(foreach c,$(RON_CORNERS),$(file >$(RON_DIR)/ron_$(c).sp,$(call RON_DECK,$(c))))
 	@for c in $(RON_CORNERS); do \
