@@ -1,8 +1,10 @@
 # ============================================================================
 # switches.mk    on-resistance sweep of the transmission gates
 # ============================================================================
-# The gates are swept inside their own blocks: a 1 uA test current enters the
-# capacitor side of the gate and the source side is swept from 0.3 V to 1.5 V.
+# A 1 uA test current enters the capacitor side of each gate while its source
+# side is swept from 0.3 V to 1.5 V. The DAC gates are swept inside the DAC.
+# The top-plate gate is taken line by line from integrator1.sp, because a DC
+# sweep of the whole integrator has floating nodes and barely converges.
 
 .PHONY: ron-sweep
 
@@ -26,12 +28,12 @@ ron_$(1): on-resistance of the transmission gates
 .lib $(KIT)/sky130.lib.spice $(word 1,$(RON_$(1)))
 .include $(KIT)/rescap/$(word 4,$(RON_$(1))).spice
 .temp $(word 3,$(RON_$(1)))
-.include ../../circuits/integrator1.sp
+.include ../../circuits/dac.sp
+.include topgate.sp
 .param vdd=$(word 2,$(RON_$(1)))
 
 Vdd   VDD 0 {vdd}
 Vs    vs  0 0.9
-Vfix  fix 0 0.9
 Vp1   p1  0 0
 Vp1b  p1b 0 {vdd}
 Vp2   p2  0 0
@@ -39,17 +41,15 @@ Vp2b  p2b 0 {vdd}
 Vp1e  p1e 0 0
 Vp1eb p1eb 0 {vdd}
 Vsel  sel 0 0
-Vrst  rstn 0 {vdd}
-Vb    vb  0 0.8
 
 * DAC unit 0 (input and both reference gates share the swept node)
 xdac  VDD 0 vs vs vs vs tpd tnd sel 0 0 0 0 0 0 p1 p1b p2 p2b dac
 Id    0 xdac.bp0 DC 1u
 
 * top-plate gate of integrator 1
-xint  VDD 0 fix fix fix fix fix vs 0 0 0 0 0 0 0 0 VDD p1e p1eb 0 VDD 0 VDD rstn
-+ outp outn vb vb vb vb integrator1
-It    0 xint.topp DC 1u
+xtop  VDD 0 tpt vs p1e p1eb topgate
+Ct    tpt 0 1.05p
+It    0 tpt DC 1u
 
 .control
 alter vp1 dc = $(word 2,$(RON_$(1)))
@@ -75,7 +75,7 @@ echo "ron $(1) dac_vrefn $$&worst"
 alter vp1e dc = $(word 2,$(RON_$(1)))
 alter vp1eb dc = 0
 dc vs 0.3 1.5 0.01
-let ron = (v(xint.topp) - v(vs)) / 1u
+let ron = (v(tpt) - v(vs)) / 1u
 let worst = vecmax(ron)
 echo "ron $(1) top_plate $$&worst"
 .endc
@@ -85,6 +85,10 @@ endef
 ron-sweep:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(shell mkdir -p $(RON_DIR))
+	@{ echo '.subckt topgate VDD VSS TOPP VCMI P1E P1EB'; \
+	   grep -E '^XMtcp[np] ' circuits/integrator1.sp | sed 's/[$$].*//'; \
+	   echo '.ends topgate'; } > $(RON_DIR)/topgate.sp
+	@[ $$(grep -c '^XMtcp' $(RON_DIR)/topgate.sp) -eq 2 ] || { echo "top-plate gate not found in integrator1.sp"; exit 1; }
 	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(RON_DIR)/.spiceinit
 	$(foreach c,$(RON_CORNERS),$(file >$(RON_DIR)/ron_$(c).sp,$(call RON_DECK,$(c))))
 	@for c in $(RON_CORNERS); do \
