@@ -39,15 +39,35 @@ def ktc_variance(sampling_capacitance, temp_c, osr=OSR):
     return 4 * BOLTZMANN * (temp_c + 273.15) / (sampling_capacitance * osr)
 
 
-def sampled_white_variance(density, beta, gm, load, osr=OSR):
-    """White OTA density sampled at the end of P2, in band, in V^2.
+def closed_loop_corner(frequency, gain):
+    """Frequency at which the closed P2 loop's gain falls 3 dB below its low-frequency value."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
+    if frequency.size != gain.size or frequency.size < 10 or np.any(gain <= 0):
+        raise WaveformError("frequency and gain must be equal, long enough and positive")
+    level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise WaveformError("the closed-loop gain never falls 3 dB inside the sweep")
+    index = below[0]
+    # interpolate on log frequency
+    f0, f1, g0, g1 = np.log(frequency[index - 1]), np.log(frequency[index]), gain[index - 1], gain[index]
+    return float(np.exp(f0 + (level - g0) * (f1 - f0) / (g1 - g0)))
 
-    The P2 loop is one pole at beta gm / (2 pi load), whose noise bandwidth is
-    beta gm / (4 load).
+
+def sampled_white_variance(frequency, density, gain, osr=OSR):
+    """OTA white noise sampled on Ci1 at the end of P2, in band, in V^2.
+
+    The closed P2 loop is one pole at beta gm / (2 pi CLeff), whose noise
+    bandwidth is beta gm / (4 CLeff), that is pi / 2 times its 3 dB corner.
+    The white density is the floor of the input-referred density in the
+    decade below that corner.
     """
-    if min(density, beta, gm, load) <= 0:
-        raise WaveformError("density, feedback factor, gm and load must be positive")
-    return density * beta * gm / (4 * load) / osr
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    corner = closed_loop_corner(frequency, gain)
+    decade = (frequency >= corner / 10) & (frequency <= corner)
+    if not np.any(decade) or np.any(density <= 0) or density.size != frequency.size:
+        raise WaveformError("no positive density in the decade below the loop corner")
+    return float(density[decade].min()) * math.pi / 2 * corner / osr
 
 
 def band_variance(frequency, density, low=BAND_LOW, high=BAND_HIGH):
@@ -61,32 +81,38 @@ def band_variance(frequency, density, low=BAND_LOW, high=BAND_HIGH):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
 
 
-def read_density(path):
-    """(frequency, input-referred V^2/Hz) from wrdata of inoise_spectrum.
+def read_spectrum(path, name):
+    """(frequency, values) from a wrdata file of one vector over frequency.
 
     The file is written with wr_singlescale and wr_vecnames, so its first line
-    names frequency and inoise_spectrum, which ngspice gives in V/sqrt(Hz).
+    names frequency and the vector. Every value must be positive and finite.
     """
     path = Path(path)
     if not path.is_file():
-        raise WaveformError(f"{path}: no .noise output")
+        raise WaveformError(f"{path}: no such spectrum file")
     lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != ["frequency", "inoise_spectrum"]:
-        raise WaveformError(f"{path}: the first line must name frequency and inoise_spectrum")
+    if not lines or [word.lower() for word in lines[0]] != ["frequency", name.lower()]:
+        raise WaveformError(f"{path}: the first line must name frequency and {name}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         try:
-            frequency, spectrum = (float(field) for field in fields)
+            frequency, value = (float(field) for field in fields)
         except ValueError:
             raise WaveformError(f"{path}:{number}: expected two numbers") from None
-        if not (math.isfinite(spectrum) and spectrum > 0 and frequency > 0):
-            raise WaveformError(f"{path}:{number}: the density must be positive and finite")
-        rows.append((frequency, spectrum))
+        if not (math.isfinite(value) and value > 0 and frequency > 0):
+            raise WaveformError(f"{path}:{number}: {name} must be positive and finite")
+        rows.append((frequency, value))
     if len(rows) < 10:
-        raise WaveformError(f"{path}: too few points of .noise output")
-    frequency, spectrum = np.array(rows).T
+        raise WaveformError(f"{path}: too few points")
+    frequency, values = np.array(rows).T
     if np.any(np.diff(frequency) <= 0):
         raise WaveformError(f"{path}: frequency does not increase")
+    return frequency, values
+
+
+def read_density(path):
+    """(frequency, V^2/Hz) from wrdata of inoise_spectrum, which is in V/sqrt(Hz)."""
+    frequency, spectrum = read_spectrum(path, "inoise_spectrum")
     return frequency, spectrum ** 2
 
 

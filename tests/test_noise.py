@@ -34,16 +34,43 @@ def test_ktc_of_seven_units_at_85c():
     assert noise.ktc_variance(3.5 * 130.3e-15, 85) == pytest.approx(2 * variance)
 
 
+def one_pole(tau, density=1e-16):
+    frequency = np.logspace(0, 12, 4801)
+    gain = 1.6 / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)
+    return frequency, np.full_like(frequency, density), gain
+
+
 def test_flat_density_with_known_time_constant():
-    # beta gm / load = 1 / (1 ns), so the noise bandwidth is 250 MHz
-    density, tau = 1e-16, 1e-9
-    variance = noise.sampled_white_variance(density, 0.5, 2e-3, 0.5 * 2e-3 * tau)
-    assert variance == pytest.approx(density * 250e6 / 64, rel=1e-9)
+    # one pole of time constant tau: noise bandwidth 1 / (4 tau)
+    frequency, density, gain = one_pole(1e-9)
+    variance = noise.sampled_white_variance(frequency, density, gain)
+    assert variance == pytest.approx(1e-16 / (4e-9) / 64, rel=2e-3)
+    # twice the time constant halves it
+    assert noise.sampled_white_variance(*one_pole(2e-9)) == pytest.approx(variance / 2, rel=2e-3)
+    assert noise.closed_loop_corner(frequency, gain) == pytest.approx(1 / (2 * np.pi * 1e-9), rel=1e-3)
 
 
-def test_white_term_rejects_a_negative_load():
+def test_white_floor_ignores_flicker_below_the_decade():
+    frequency, density, gain = one_pole(1e-9)
+    flicker = density + 1e-12 / frequency
+    variance = noise.sampled_white_variance(frequency, flicker, gain)
+    assert variance == pytest.approx(1e-16 / (4e-9) / 64, rel=0.02)
+
+
+def test_white_term_needs_the_loop_corner_in_the_sweep():
+    frequency, density, gain = one_pole(1e-9)
+    cut = frequency <= 1e7
     with pytest.raises(WaveformError):
-        noise.sampled_white_variance(1e-16, 0.6, 1e-3, -1e-12)
+        noise.sampled_white_variance(frequency[cut], density[cut], gain[cut])
+
+
+def test_white_term_rejects_bad_input():
+    frequency, density, gain = one_pole(1e-9)
+    gain[50] = 0
+    with pytest.raises(WaveformError):
+        noise.sampled_white_variance(frequency, density, gain)
+    with pytest.raises(WaveformError):
+        noise.sampled_white_variance(frequency, density[:-1], gain[:-1] * 0 + 1)
 
 
 def test_band_integral_of_flat_and_flicker_densities():
