@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 RTL     := rtl/dwa.sv rtl/dwa_cosim.sv
 COSIM   := build/rtl/dwa_cosim.vvp
 
-.PHONY: all rtl test signoff check modulator-tt clean
+.PHONY: all rtl test signoff check modulator-tt setup clean
 
 all: rtl
 
@@ -27,20 +27,24 @@ $(COSIM): $(RTL)
 # Runs and tests
 # ----------------------------------------------------------------------------
 
-# whole modulator at typical, three DC inputs
-modulator-tt: rtl
-	signoff sim $(CONFIG) modulator --corner tt --at dc_input=-0.5,0,0.5 -j $(JOBS)
+# Python packages of the benches and tests
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
 
-test:
+# whole modulator at typical, three DC inputs
+modulator-tt: setup rtl
+	signoff sim $(CONFIG) modulator --corner tt --at dc_input=-0.5,0,0.5 --samples 0 -j $(JOBS)
+
+test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: setup rtl
 	signoff run $(CONFIG) -j $(JOBS)
 
-# everything that CI runs
-check: rtl test signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# everything that CI runs; the open items are printed whatever the verdict
+check: setup rtl test
+	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,122 @@
+.. ===========================================================================
+.. design_notes.rst    design failures met and their fixes
+.. ===========================================================================
+
+Design notes
+============
+
+Each design failure met on the way to the first cut is kept here with its
+cause and its fix. The runs named are schematic runs at tt unless a corner is
+given.
+
+1. Kit devices
+--------------
+
+1.1 Multiplied devices carried no current.
+    The bias core ran at 2 uA. On the kit's MOSFETs ``mult`` only scales the
+    mismatch formula, and ``MF`` does nothing on cap_mim_m3_1. Multiplied
+    devices now use ``m=N mult=N``, fingers with the total width, or separate
+    instances, and every DAC, sampling and integrating unit is an instance of
+    its own.
+
+1.2 A long, narrow start-up pull-up failed in the ss models.
+    pfet_01v8 at W = 0.42 um, L = 20 um stops the run with a non-positive
+    Pclm at ss. The device is now L = 15 um.
+
+2. Bias
+-------
+
+2.1 The core latched at a low current with the start-up device still on.
+    The first start-up nfet sat between the pfet and nfet gate nodes of the
+    core and shorted them. It now pulls the pfet gates to VSS, and the
+    device that turns it off is wider.
+
+2.2 The 100 us ramp missed the 5 % start-up limit at ff_hot (3.6 %).
+    The supply is only at 1.795 V at the check time, and the L = 1 um core
+    followed it. Core and mirror lengths went to 2 um, which gives 2.5 %.
+
+3. Integrators
+--------------
+
+3.1 The summing nodes took many periods to reach VCMI after reset.
+    A reset switch across Ci1 left them at VCM. Reset now puts the summing
+    nodes at VCMI directly.
+
+3.2 Reset pulled the VCM tap to 0.27 V.
+    The outputs were tied to VCM during reset, through the tap's 5 kohm. They
+    are now tied to CMC, which makes the sinks diodes and starts the
+    switched-capacitor CMFB near its final charge.
+
+3.3 The output common mode sat at 0.80 V.
+    The widths taken from the bias contract did not give the contract
+    currents at the OTA's own drain voltages. Widths now come from measured
+    current densities, and the whole sink sits under CMC.
+
+3.4 Settling took 18.6 ns at tt.
+    The input pair went to W = 240 um, L = 0.35 um (84 um^2) and the tail to
+    320 uA, which gives 14 ns.
+
+3.5 The loop bench's transient stalled.
+    A 1e15 H inductor that holds a capacitor charge in the AC run stopped the
+    time step. The inductor and its series resistor are altered after the
+    transient.
+
+4. Quantizer and adder
+----------------------
+
+4.1 A latch offset of over 3 mV followed the previous decision.
+    The latch outputs drove NAND gates whose input capacitance depends on
+    the stored state. They now drive a pair of equal inverters, followed by
+    a NOR SR latch.
+
+4.2 The thresholds came out 2.5 times too wide.
+    The sum nodes float for about 0.3 ns while the latch gates draw charge,
+    which pulled their common mode down by 137 mV while the stiff taps moved
+    by 8 mV. The P1 switches are four times wider and each reference gate
+    sits behind about 50 kohm and 85 fF, so both inputs drop alike. The
+    outer thresholds still sit 1.22 to 1.43 times too wide, which is traced
+    to kickback of the early deciders onto the shared sum nodes and stays
+    open.
+
+4.3 Precharge charge was trapped on the sum nodes (+66 mV common mode).
+    STROBE fell together with P2, so the precharge kick landed after the
+    adder's reset. STROBE now falls a few ns into P2.
+
+5. Whole-circuit run and co-simulation
+--------------------------------------
+
+5.1 The DWA selection came out wrong in the whole circuit.
+    ngspice in batch mode ran the transient a second time after the control
+    section, with the Icarus image already spent, and that run's vectors were
+    the ones written. The control section now runs the transient itself and
+    ends with ``quit``.
+
+5.2 d_cosim dropped output events.
+    With its default delay of 1 ns, a change of a logic output was lost when
+    the flash latches resolved within that window, so some SEL bits never
+    rose. The logic delay of 2 ns now sits in the input bridge and the model's
+    own delay is 1 ps. d_cosim cannot abandon a time step, so Icarus then
+    reports the steps that ngspice rejects as time reversals of some tens of
+    ps. They are counted (cosim_reversals), and the DWA check of every period
+    judges the outputs.
+
+5.3 The d_cosim vectors reached the logic in reverse order.
+    d_cosim connects the first node of a bracketed list to the leftmost bit.
+    The wrapper declares both vectors with ascending ranges, so index i is
+    the i-th node, D0 is the lowest threshold, thermo[i] = D[i] and
+    SEL[i] = sel[i].
+
+5.4 A whole-circuit period cost about 10 CPU seconds.
+    ngspice cut the truncation tolerance from 7 to 1 because XSPICE devices
+    are present, chose the sparse solver, and the flash's seven strobe
+    buffers and 35-device latches took 60 % of every Newton iteration. The
+    deck now restores trtol with ``xtrtol``, uses KLU, and the flash shares
+    one strobe buffer.
+
+6. Noise
+--------
+
+6.1 The in-band noise estimate is 51 uVrms at tt against 45 uVrms.
+    The OTA's flicker noise integrated over the band is 45 uVrms of it
+    (about 440 nV/sqrt(Hz) at 1 kHz), from short-channel current devices and
+    the input pair.
