@@ -74,6 +74,7 @@ meas tran t_p1er2 when v(p1e)=$&half rise=1 from=t_p2ef
 * strobe and logic clock
 meas tran t_str when v(strobe)=$&half rise=1 from=$&t_ref
 meas tran t_stf when v(strobe)=$&half fall=1 from=t_str
+meas tran t_str2 when v(strobe)=$&half rise=1 from=t_stf
 meas tran t_lkr when v(lclk)=$&half rise=1 from=t_p2r
 meas tran t_lkf when v(lclk)=$&half fall=1 from=t_lkr
 
@@ -82,6 +83,11 @@ meas tran t_p1e_off when v(p1e)=$&low fall=1 from=t_p1er
 meas tran t_p2e_on  when v(p2e)=$&low rise=1 from=t_p1e_off
 meas tran t_p2e_off when v(p2e)=$&low fall=1 from=t_p2e_on
 meas tran t_p1e_on  when v(p1e)=$&low rise=1 from=t_p2e_off
+
+* STROBE must stay low between its pulses, through the P2 to P1 handover too
+let t_idle_from = t_stf + 0.5e-9
+let t_idle_to = t_str2 - 0.5e-9
+meas tran strobe_idle_max max v(strobe) from=$&t_idle_from to=$&t_idle_to
 
 let t_end = t_ref + period
 meas tran supply_current avg i(vdd) from=$&t_ref to=$&t_end
@@ -96,6 +102,8 @@ let strobe_rise_ns = 1e9*(t_str - t_ref)
 let strobe_fall_ns = 1e9*(t_stf - t_ref)
 let lclk_rise_ns   = 1e9*(t_lkr - t_ref)
 let lclk_high_ns   = 1e9*(t_lkf - t_lkr)
+let strobe_high_ns = 1e9*(t_stf - t_str)
+let strobe_into_p2_ns = 1e9*(t_stf - t_p2r)
 let nonoverlap_12_ns = 1e9*(t_p2r - t_p1f)
 let nonoverlap_21_ns = 1e9*(t_p1r2 - t_p2f)
 let early_advance_1_ns  = 1e9*(t_p1f - t_p1ef)
@@ -123,6 +131,10 @@ echo "p2_fall_ns = $&p2_fall_ns"
 echo "p2e_fall_ns = $&p2e_fall_ns"
 echo "strobe_rise_ns = $&strobe_rise_ns"
 echo "strobe_fall_ns = $&strobe_fall_ns"
+echo "strobe_high_ns = $&strobe_high_ns"
+echo "strobe_into_p2_ns = $&strobe_into_p2_ns"
+let strobe_idle_max_v = strobe_idle_max
+echo "strobe_idle_max_v = $&strobe_idle_max_v"
 echo "lclk_rise_ns = $&lclk_rise_ns"
 echo "lclk_high_ns = $&lclk_high_ns"
 echo "nonoverlap_12_ns = $&nonoverlap_12_ns"

@@ -97,11 +97,18 @@ XMPLK1  lk     n1     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=
 XMNLK2  LCLK   lk     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
 XMPLK2  LCLK   lk     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 
-* STROBE is high while both P1E and the clock are low.
+* STROBE is high while P1E, the clock and a late copy of P2 are all low. It
+* falls a few ns into P2, so the adder reset to VCM takes up the kick of the
+* latch precharge. The clock input holds it low from the CLK rise until P1E
+* rises, where the late P2 alone would let it pulse.
+XMPDL   p2d    P2B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ slow rise sets the strobe width
+XMNDL   p2d    P2B    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
 XMNSTA  sn     P1E    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMNSTB  sn     ck     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
-XMPSTA  stm    P1E    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
-XMPSTB  sn     ck     stm    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
+XMNSTC  sn     p2d    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMPSTA  stm    P1E    VDD    VDD  sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 mult=1
+XMPSTB  stm2   ck     stm    VDD  sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 mult=1
+XMPSTC  sn     p2d    stm2   VDD  sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 mult=1
 XMNST1  st     sn     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMPST1  st     sn     VDD    VDD  sky130_fd_pr__pfet_01v8 W=2.5  L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  mult=1
 XMNST2  STROBE st     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
@@ -128,5 +135,7 @@ CW14 lk   VSS 2f
 CW15 sn   VSS 2f
 CW16 stm  VSS 2f
 CW17 st   VSS 2f
+CW18 stm2 VSS 2f
+CW19 p2d  VSS 2f
 
 .ends clockgen
