@@ -34,7 +34,7 @@ VP1  P1_SRC  0 PULSE(0 {vdd} 1n    0.2n 0.2n 29.3n {tper})
 VP1B P1B_SRC 0 PULSE({vdd} 0 1n    0.2n 0.2n 29.3n {tper})
 VP2  P2_SRC  0 PULSE(0 {vdd} 31.5n 0.2n 0.2n 30.3n {tper})
 VP2B P2B_SRC 0 PULSE({vdd} 0 31.5n 0.2n 0.2n 30.3n {tper})
-VSTB STB_SRC 0 PULSE(0 {vdd} 30n   0.2n 0.2n 29.3n {tper})
+VSTB STB_SRC 0 PULSE(0 {vdd} 30n   0.2n 0.2n 4.3n  {tper})
 VRST RST_SRC 0 PWL(0 0 {2*tper + 10n} 0 {2*tper + 10.2n} {vdd})
 RP1  P1_SRC  P1     50
 RP1B P1B_SRC P1B    50
@@ -43,8 +43,8 @@ RP2B P2B_SRC P2B    50
 RSTB STB_SRC STROBE 50
 RRST RST_SRC RST_N  50
 
-* The strobe falls at 59.5 ns, ahead of P2, because the latches' precharge
-* kicks the sum nodes and only the adder's reset can take that charge away.
+* The strobe falls 3 ns into P2, as the clock generator's does, so the adder
+* reset takes away the charge that the latch precharge kicks onto the sum nodes.
 
 * ----------------------------------------------------------------------------
 * Inputs

@@ -15,5 +15,3 @@ flash-mismatch:
 
 flash-test:
 	$(PYTHON) -m pytest -q tests/test_flash_offset.py
-
-test: flash-test
