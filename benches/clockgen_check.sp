@@ -133,8 +133,8 @@ echo "strobe_rise_ns = $&strobe_rise_ns"
 echo "strobe_fall_ns = $&strobe_fall_ns"
 echo "strobe_high_ns = $&strobe_high_ns"
 echo "strobe_into_p2_ns = $&strobe_into_p2_ns"
-let strobe_idle_max_v = strobe_idle_max
-echo "strobe_idle_max_v = $&strobe_idle_max_v"
+let strobe_idle_max_mv = 1e3*strobe_idle_max
+echo "strobe_idle_max_mv = $&strobe_idle_max_mv"
 echo "lclk_rise_ns = $&lclk_rise_ns"
 echo "lclk_high_ns = $&lclk_high_ns"
 echo "nonoverlap_12_ns = $&nonoverlap_12_ns"

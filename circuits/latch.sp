@@ -20,13 +20,14 @@ XM2B XB GREFP TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 
 
 * reference isolation
 * The sum nodes float while the latches fire, so their common mode drops with
-* the gate charge of the signal pair. Each reference gate gets one adder unit
-* of its own behind a slow resistor, so it drops by the same amount and both
-* pairs keep equal gm through the decision.
-XRRP REFP GREFP VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1 $ about 50 kohm, 8 ns with the unit
+* the gate charge of the signal pairs. Each reference gate sits behind a slow
+* resistor on a small capacitor, so it drops by about as much and both pairs
+* keep equal gm through the decision. The capacitor sets the threshold scale,
+* which falls as it shrinks.
+XRRP REFP GREFP VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1 $ about 50 kohm
 XRRN REFN GREFN VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1
-XCRP GREFP VSS sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1 $ below a unit, as the sum nodes also drop through the switches
-XCRN GREFN VSS sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1
+XCRP GREFP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 $ 3.5 um scales the thresholds by 0.8 at tt, 4.5 um by 1.2 at ss_cold
+XCRN GREFN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 
 * regeneration
 XM3A OA OB XA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
@@ -43,17 +44,24 @@ XM5B OB STROBE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15
 * ----------------------------------------------------------------------------
 * SR latch
 * ----------------------------------------------------------------------------
-* The falling output sets its side through a small pfet against a weak
-* inverter pair. OA and OB each see one off pfet gate, so the load on them
-* hardly follows the state that the latch holds.
+* NAND pair set by the falling output, reset through the QB gate. Both outputs
+* dip together before a slow decision, so a ratioed set device would glitch
+* Q. OA and OB drive the bottom device of each stack, whose drain sits at VSS
+* while the core precharges, so their load hardly follows the held state.
 
-XS1A Q   QB    VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1
-XS1B Q   QB    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 $ weak, so the set pfet wins
-XS2A QB  Q     VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1
-XS2B QB  Q     VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1
-XS3A Q   OA    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
-XS3B QB  OB    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
-XS4  QB  RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1 $ reset, with the core held in precharge
+* Q = NAND(OA, QB)
+XS1A Q   OA    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS1B Q   QB    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS1C Q   QB    SQ  VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS1D SQ  OA    VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+
+* QB = NAND(OB, Q, RST_N)
+XS2A QB  OB    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS2B QB  Q     VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS2C QB  RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS2D QB  RST_N SR1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS2E SR1 Q     SR2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
+XS2F SR2 OB    VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1
 
 * wire estimate
 CW1  XA   VSS 2f

@@ -20,12 +20,18 @@ carry about 9 pF of MIM capacitance and every threshold tap about 3.6 pF.
 
 Each latch is a StrongARM comparator with a signal pair and a reference pair
 of nfet_01v8 (W = 6.4 um, L = 0.5 um, the same gate area as 3.2 um by 1 um)
-on one clocked tail. The comparator clock is STROBE gated by RST_N, and an SR
-latch built from NOR gates holds the decision until the next strobe. OA and
-OB drive only a pair of equal inverters, because a latch that holds a state
-loads its two inputs unequally. Each reference gate sits behind about
-50 kohm and a small MIM capacitor, so its common mode drops with the gate
-charge drawn at the strobe as the sum nodes do.
+on one clocked tail. XA and XB have no precharge devices of their own,
+because both are pulled to 0 V at the end of every decision and come up
+alike through the regeneration nfets. A falling output sets its side of an
+SR latch of two NAND gates, of which QB's also takes RST_N. OA and OB each
+drive the bottom nfet of a stack, whose drain sits at VSS while the core
+precharges, so their load hardly follows the state that the SR latch holds.
+Each reference gate sits behind about 50 kohm and a MIM capacitor of 4 um by
+4 um, so its common mode drops with the gate charge drawn at the strobe as
+the sum nodes do. A latch has 21 MOSFETs.
+
+The flash gates STROBE with RST_N in one buffer (a NAND and an inverter of
+16 um pfet) that clocks the seven cores, so the flash has 153 MOSFETs.
 
 The flash holds seven latches on the ladder. D3 compares the sum with the
 VCM pair, D4 to D6 with T1, T2 and T3, and D0 to D2 with the same pairs
@@ -46,11 +52,14 @@ latch   VDD VSS INP INN REFP REFN STROBE RST_N Q QB
 ladder  VSS VREFP VREFN VCM VCMI T1P T1N T2P T2N T3P T3N
 ======  ==========================================================================
 
-Q is high when (INP - INN) > (REFP - REFN). While RST_N is low, Q is low and
-QB is high whatever STROBE does. The latches precharge while STROBE is low.
-STROBE must fall before P2 falls, because the precharge kicks charge onto
-the sum nodes and only the adder reset in P2 removes it. The testbench lets
-STROBE fall at 59.5 ns.
+Q is high when (INP - INN) > (REFP - REFN). The latch's STROBE port clocks
+its core directly, and its RST_N port sets Q low and QB high only while the
+core is in precharge. Inside the flash the core clock is STROBE gated by
+RST_N, so at the flash ports D0 to D6 are low while RST_N is low, whatever
+STROBE does. The latches precharge while STROBE is low. STROBE must fall
+inside P2, because the precharge kicks charge onto the sum nodes and only
+the adder reset in P2 removes it. The testbench lets STROBE fall 3 ns after
+P2 rises, as the clock generator does.
 
 3. Corners
 ----------
@@ -60,10 +69,10 @@ The table gives the figures of benches/flash_check.sp at each corner, without mi
 =======  ======  ==========  ==========  ===========  ======================  =======================================================
 Corner   g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Thresholds D0 to D6 (V)
 =======  ======  ==========  ==========  ===========  ======================  =======================================================
-tt       0.1329  3.971       1.987       18.3         214.9                   -1.0720 -0.7360 -0.3840 -0.0080 +0.3680 +0.7200 +1.0480
-ss_cold  0.1339  3.969       1.985       16.8         270.9                   -1.1280 -0.7840 -0.4240 -0.0080 +0.4080 +0.7680 +1.1200
-ss_hot   0.1342  3.973       1.986       16.0         214.9                   -1.0720 -0.7440 -0.3920 -0.0080 +0.3760 +0.7280 +1.0640
-ff_hot   0.1315  3.969       1.987       20.4         174.9                   -1.0320 -0.7040 -0.3520 -0.0080 +0.3360 +0.6880 +1.0160
+tt       0.1331  3.968       1.987       18.2         81.1                    -0.7840 -0.5280 -0.2800 +0.0000 +0.2720 +0.5280 +0.7760
+ss_cold  0.1341  3.969       1.985       16.7         70.9                    -0.9280 -0.6400 -0.3440 -0.0080 +0.3280 +0.6240 +0.9120
+ss_hot   0.1343  3.969       1.986       15.9         34.3                    -0.8800 -0.5920 -0.3200 -0.0080 +0.3040 +0.5840 +0.8640
+ff_hot   0.1317  3.964       1.984       20.3         153.1                   -0.7200 -0.4880 -0.2480 +0.0080 +0.2480 +0.4640 +0.7040
 =======  ======  ==========  ==========  ===========  ======================  =======================================================
 
 4. Mismatch
@@ -72,20 +81,64 @@ ff_hot   0.1315  3.969       1.987       20.4         174.9                   -1
 The mismatch run (make flash-mismatch, 20 seeds of tt_mm) has not been run
 on this version.
 
-5. Open defects
+5. Simulation cost
+------------------
+
+The table gives the counts that ngspice reports (rusage) for
+benches/flash_check.sp at tt on a 16 mV staircase (ramp_step = 16 mV, 163
+steps), one thread, with the previous flash (35 MOSFETs a latch, a strobe
+buffer in each) and with this one. Both ran at the same time on the same
+machine. The previous run lets STROBE fall at 59.5 ns, the present one 3 ns
+into P2. The bench also holds the adder (28 MOSFETs) and the ladder, whose
+cost did not change, so the flash's own share fell by more than the whole.
+
+==========  =======  ====================  =================  ======================
+Flash       MOSFETs  Transient iterations  Analysis time (s)  Time an iteration (ms)
+==========  =======  ====================  =================  ======================
+previous    245      105665                302.9              2.87
+present     153      99000                 168.9              1.71
+==========  =======  ====================  =================  ======================
+
+A version with a ratioed SR latch (a pfet set against a weak inverter pair,
+18 MOSFETs a latch) took 0.92 ms an iteration against 1.85 ms for the
+previous flash in a pair of full-staircase runs, but its Q glitched low on
+slow decisions at ff_hot (Section 6).
+
+6. Open defects
 ---------------
 
-The thresholds in Section 3 lie outside the ideal ones by a factor of 1.22
-to 1.29 at tt and up to 1.43 at ss_cold, while D3 stays within 8 mV of zero.
-The latches that are far from their thresholds resolve first, and their
-kickback moves the shared sum nodes differentially, away from the threshold
-of a latch that is still resolving. D3 sees three latches on each side, so
-its threshold does not move. A preamplifier or a per-latch input isolation
-is needed before the mismatch run means anything.
+The thresholds of Section 3 scale with the corner, from 0.82 of the ideal
+values at ff_hot to 1.20 at ss_cold, while D3 stays within 8 mV of zero. At
+tt they lie within 10 %. The probe below was run at tt with V fixed at 1.0 V,
+above the ideal D6 threshold. Within 0.1 ns of the core clock rising, the
+differential sum falls from 132 mV to 107 mV and its common mode by 70 mV,
+while D6's reference pair falls from 115.5 mV to 104 mV and its common mode by
+45 mV, and D6 decides low. The sum nodes carry the gate charge and the
+kickback of all seven latches, each reference gate only those of its own
+latch. The reference capacitors set how far the reference common mode drops
+and so the gm of the reference pairs against the signal pairs. At 6.5 um the
+spread was 1.32 at tt and more than 1.5 at ss_cold (D0 and D6 outside the
++/-1.3 V staircase), at 4.5 um 1.01 to 1.10 at tt and 1.20 to 1.30 at
+ss_cold, at 3.5 um 0.79 at tt and 1.0 at ss_cold, read on a 16 mV staircase.
+No single value holds every corner within 10 %. A likely cure is to place
+each latch's signal gates behind the same resistor and capacitor as its
+reference gates, so that every gate of a latch sees only that latch's charge.
+That capacitance loads the adder and lowers g, so the ladder would have to be
+rescaled to 7/g units. It has not been tried.
 
-A latch decision moves each threshold tap by 12 mV to 27 mV peak to peak in
-common mode and the T1 pair by 0.5 mV to 0.7 mV differentially, against a
+Moving the strobe fall from 59.5 ns to 3 ns into P2 made the spread wider at
+the same capacitor (1.25 to 1.32 at tt). Before the strobe the sum common mode
+then sits 13 mV lower against the reference gates, which was seen in the
+probe and not traced further.
+
+A latch decision moves each threshold tap by 12 mV to 26 mV peak to peak in
+common mode and the T1 pair by 0.4 mV to 0.6 mV differentially, against a
 goal of well under 1 mV.
 
-At ss_cold the latch alone resolves 1 mV of overdrive in 0.85 ns and 0.1 mV
-in 1.15 ns. About 0.3 mV, interpolated between those two runs, meets 1 ns.
+The ratioed SR latch of Section 5 failed flash_check at ff_hot, where every
+D output fell back after its first rise. Before a slow decision both OA and
+OB dip together, so the losing side's set pfet turned on against the weak
+inverter and pulled Q low for a moment. The NAND latch replaced it.
+
+The decision time at ss_cold and the hysteresis of the SR latch load (a
+staircase run downwards) have not been run on this latch.
