@@ -4,8 +4,9 @@
 
 * Sources and sinks mirror the bias diodes at L = 0.5 um. Their widths come
 * from the current densities at their own drain voltages, which differ from
-* the narrow diodes by up to 25 %, so that the sinks balance near CMC = VBN
-* and the output common mode stays near VCM.
+* the narrow diodes by up to 25 %. The sinks balance 13 mV below CMC = VBN
+* at tt, because the switched-capacitor CMFB adds about 12 mV to the output
+* common mode, and this centres it on VCM between ss_cold and ff_hot.
 
 .subckt ota1 VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBNC
 
@@ -19,11 +20,12 @@ XM1   foldn  INP   tail   tail  sky130_fd_pr__pfet_01v8_lvt W=240   L=0.35 nf=20
 XM2   foldp  INN   tail   tail  sky130_fd_pr__pfet_01v8_lvt W=240   L=0.35 nf=20 ad=34.8  as=38.3  pd=246   ps=270   mult=1
 
 * sinks under common-mode control
-* Each sink is a stack of three L = 0.5 um segments, which act as one long
-* device, because single L = 0.5 um sinks set 90 % of the OTA's flicker
-* noise. Segments of the diode's own length keep its threshold over the
-* corners, where one L = 2 um device moved the output common mode by 55 mV
-* at ff_hot. More gate area loads CMC and costs common-mode loop gain.
+* Each sink is a stack of three L = 0.5 um segments acting as one long
+* device, because single L = 0.5 um sinks gave over 90 % of the in-band
+* flicker noise. Segments of the diode's own length track its threshold
+* over the corners, where a single L = 2 um sink moved the balance point
+* by 54 mV at ff_hot. Note that the gate area loads CMC, so a fourth
+* segment would take the common-mode loop gain near its 20 dB floor.
 XM3   foldp  CMC   sinkp1 VSS   sky130_fd_pr__nfet_01v8     W=104.8 L=0.5  nf=8  ad=15.2  as=19    pd=107.1 ps=133.9 mult=1  $ 325 uA, saturated segment
 XM3b  sinkp1 CMC   sinkp2 VSS   sky130_fd_pr__nfet_01v8     W=104.8 L=0.5  nf=8  ad=15.2  as=19    pd=107.1 ps=133.9 mult=1
 XM3c  sinkp2 CMC   VSS    VSS   sky130_fd_pr__nfet_01v8     W=104.8 L=0.5  nf=8  ad=15.2  as=19    pd=107.1 ps=133.9 mult=1
@@ -40,8 +42,8 @@ XM7   OUTP   VBPC  topp   VDD   sky130_fd_pr__pfet_01v8     W=41.2  L=0.5  nf=4 
 XM8   OUTN   VBPC  topn   VDD   sky130_fd_pr__pfet_01v8     W=41.2  L=0.5  nf=4  ad=5.97  as=8.96  pd=42.4  ps=63.5  mult=1
 
 * top sources
-* Stacks of two segments for the same reason as the sinks. Their width is
-* set for the same 170 uA at tt as the single L = 0.5 um device had.
+* Stacks of two segments for the same reason as the sinks, sized for
+* 170 uA at tt.
 XM9   topp   VBP   srcp1  VDD   sky130_fd_pr__pfet_01v8     W=123.9 L=0.5  nf=6  ad=18    as=24    pd=125.6 ps=167.5 mult=1  $ 165 uA, saturated segment
 XM9b  srcp1  VBP   VDD    VDD   sky130_fd_pr__pfet_01v8     W=123.9 L=0.5  nf=6  ad=18    as=24    pd=125.6 ps=167.5 mult=1
 XM10  topn   VBP   srcn1  VDD   sky130_fd_pr__pfet_01v8     W=123.9 L=0.5  nf=6  ad=18    as=24    pd=125.6 ps=167.5 mult=1
