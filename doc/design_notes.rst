@@ -79,8 +79,26 @@ given.
     open.
 
 4.3 Precharge charge was trapped on the sum nodes (+66 mV common mode).
-    STROBE fell together with P2, so the precharge kick landed after the
-    adder's reset. STROBE now falls a few ns into P2.
+    STROBE fell with CLK's rising edge, after P2, so the precharge kick
+    landed on the adder's top plates while they float in P1. STROBE is now
+    high only while P1E, CLK and a delayed copy of P2 are all low, so it
+    falls 2.4 ns to 4 ns into P2 and the adder's reset to VCM absorbs the
+    kick.
+
+4.4 A plain NOR of P1E and a delayed P2 made a second STROBE pulse.
+    It would pulse between P2 falling and P1E rising. CLK is the third
+    input of the gate that makes STROBE.
+
+4.5 Every flash output fell back after its first rise at ff_hot.
+    A ratioed SR latch set Q with a pfet against a weak inverter pair, and
+    both outputs of the core dip before a slow decision, so the losing
+    side's pfet briefly pulled Q low. The SR latch is now a NAND pair.
+
+4.6 The outer thresholds left the bench's range at ss_cold.
+    With the new STROBE the reference gates' 6.5 um capacitors held their
+    charge better than the shared sum nodes. They are now 4 um, which gives
+    thresholds 0.91 to 0.97 of ideal at tt and 0.82 to 1.20 over the corners.
+    No single size keeps every corner within 10 %, which stays open.
 
 5. Whole-circuit run and co-simulation
 --------------------------------------
@@ -116,7 +134,21 @@ given.
 6. Noise
 --------
 
-6.1 The in-band noise estimate is 51 uVrms at tt against 45 uVrms.
-    The OTA's flicker noise integrated over the band is 45 uVrms of it
-    (about 440 nV/sqrt(Hz) at 1 kHz), from short-channel current devices and
-    the input pair.
+6.1 The in-band noise estimate was 51 uVrms at tt against 45 uVrms.
+    The OTA's flicker noise over the band was 45 uVrms of it. A per-device
+    noise breakdown put 93 % of the OTA's in-band output noise power in the
+    flicker noise of the L = 0.5 um nMOS sinks. Each sink is now a stack of
+    three 0.5 um segments and each top source a stack of two, which keeps
+    the length of the bias reference devices. The estimate is now 24 to
+    31 uVrms over the corners.
+
+6.2 A single long-channel sink moved the output common mode.
+    An L = 2 um sink gave the same noise, but its current no longer tracked
+    the L = 0.5 um VBN diode over the corners, and the output common mode
+    moved by up to 54 mV. Stacks of reference-length segments track it.
+
+6.3 The first stack missed the output common-mode guard at ff_hot.
+    The heavier CMC load raised the CMFB's common-mode offset at ff_hot from
+    15 mV to 26 mV. The sinks were widened so that they balance 13 mV below
+    VBN at tt, which centres the output common mode between ss_cold and
+    ff_hot.
