@@ -43,7 +43,7 @@ def main():
     text = "\n".join(["modulator_dc", f".include {header}", f".include {netlist}", body, ".end", ""])
     log, cpu = ngspice.run(text, folder, "modulator_dc")
     found = ngspice.measures(log)
-    for name in ("idd_avg", "irefp_avg", "irefn_avg", "vrefp_pin", "vrefn_pin", "time_points"):
+    for name in ("idd_avg", "irefp_avg", "irefn_avg", "vrefp_pin", "vrefn_pin", "ladder_a", "time_points"):
         if name not in found:
             raise ngspice.SimulationError(f"the run printed no {name}; see {folder}/modulator_dc.log")
 
@@ -81,8 +81,7 @@ def main():
     print(f"dwa_use_spread = {report.use_spread}")
     print(f"ref_pins_v = {found['vrefp_pin'] - found['vrefn_pin']:.6f}")
     print(f"ref_drop_mv = {((vrefp - vrefn) - (found['vrefp_pin'] - found['vrefn_pin'])) * 1e3:.4f}")
-    if "ladder_ua" in found:
-        print(f"ladder_ua = {found['ladder_ua']:.3f}")
+    print(f"ladder_ua = {abs(found['ladder_a']) * 1e6:.3f}")
     print(f"cosim_reversals = {ngspice.reversals(log)}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {int(found['time_points'])}")

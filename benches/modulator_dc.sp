@@ -71,11 +71,12 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 .meas tran irefn_avg avg i(vvrefn) from={settle * period} to={(settle + counted) * period}
 .meas tran vrefp_pin avg v(VREFP)  from={settle * period} to={(settle + counted) * period}
 .meas tran vrefn_pin avg v(VREFN)  from={settle * period} to={(settle + counted) * period}
+.meas tran ladder_a  avg @r.xdut.xflash.xlad.xr1.rbody[i] from={settle * period} to={(settle + counted) * period}
 
 .control
 save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
-save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn)
+save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn) @r.xdut.xflash.xlad.xr1.rbody[i]
 set xtrtol=7
 tran 0.5n $&tstop 0 5n
 let time_points = length(time)
