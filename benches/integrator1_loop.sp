@@ -58,10 +58,13 @@ Rrst   rsts   RST_N 50
 * ----------------------------------------------------------------------------
 * selection, 1.5 ns after P2 rises
 * ----------------------------------------------------------------------------
-* All units low, high, high, low, low from the third period on. The output
-* steps by a full-scale 0.5 V in every P2, and the last P2 ends on a step
-* from 0 to +0.5 V, where a common-mode error of the CMFB shows most.
-Vsel  sels  0 DC 0 PWL(0 0 220.4n 0 220.6n {vdd} 345.4n {vdd} 345.6n 0)
+* The summing nodes leave reset at VCMI and reach VCMI + 0.9 V - vin_cm only
+* over some ten periods, so the units alternate low and high for ten periods
+* first, which keeps the output near zero. Then they are low, high, high,
+* low, low. The output steps by a full-scale 0.5 V in every P2, and the last
+* P2 ends on a step from 0 to +0.5 V, where a common-mode error of the CMFB
+* shows most.
+Vsel  sels  0 DC 0 PWL(0 0 220.3n 0 220.5n {vdd} 282.8n {vdd} 283.0n 0 345.3n 0 345.5n {vdd} 407.8n {vdd} 408.0n 0 470.3n 0 470.5n {vdd} 532.8n {vdd} 533.0n 0 595.3n 0 595.5n {vdd} 657.8n {vdd} 658.0n 0 720.3n 0 720.5n {vdd} 782.8n {vdd} 783.0n 0 845.3n 0 845.5n {vdd} 970.3n {vdd} 970.5n 0)
 Rs0   sels  SEL0  50
 Rs1   sels  SEL1  50
 Rs2   sels  SEL2  50
@@ -212,7 +215,7 @@ Icm   0 xdut.cmc DC 0 AC 0
 let dm_min_db = 34
 let cm_min_db = 20
 
-tran 0.05n 437.5n 0 0.05n
+tran 0.05n 1062.5n 0 0.05n
 set tranplot = $curplot
 meas tran vddv find v(VDD) at=1n
 * Results that outlive one plot are kept as variables.
@@ -227,27 +230,27 @@ set sat_all = 1
 setplot $tranplot
 let k = 0
 foreach node xdut.sump xdut.sumn xdut.cmc xdut.topp xdut.topn xdut.xcmfb.rapt xdut.xcmfb.rapb xdut.xcmfb.rant xdut.xcmfb.ranb xdut.xcmfb.rbpt xdut.xcmfb.rbpb xdut.xcmfb.rbnt xdut.xcmfb.rbnb xcs2.stp xcs2.stn xadd.asp xadd.asn
-  meas tran hold find v($node) at=404.5n
+  meas tran hold find v($node) at=1029.5n
   alter vh$&k dc = $&hold
   let k = k + 1
 end
 let qd0 = v(xdut.sump) - v(OUTP)
-meas tran qv0 find qd0 at=404.5n
+meas tran qv0 find qd0 at=1029.5n
 alter vq0 dc = $&qv0
 alter rq0 = 1e-3
 alter lq0 = 1e15
 let qd1 = v(xdut.sumn) - v(OUTN)
-meas tran qv1 find qd1 at=404.5n
+meas tran qv1 find qd1 at=1029.5n
 alter vq1 dc = $&qv1
 alter rq1 = 1e-3
 alter lq1 = 1e15
 let qd2 = v(xdut.cmc) - v(OUTP)
-meas tran qv2 find qd2 at=404.5n
+meas tran qv2 find qd2 at=1029.5n
 alter vq2 dc = $&qv2
 alter rq2 = 1e-3
 alter lq2 = 1e15
 let qd3 = v(xdut.cmc) - v(OUTN)
-meas tran qv3 find qd3 at=404.5n
+meas tran qv3 find qd3 at=1029.5n
 alter vq3 dc = $&qv3
 alter rq3 = 1e-3
 alter lq3 = 1e15
@@ -449,27 +452,27 @@ end
 setplot $tranplot
 let k = 0
 foreach node xdut.sump xdut.sumn xdut.cmc xdut.topp xdut.topn xdut.xcmfb.rapt xdut.xcmfb.rapb xdut.xcmfb.rant xdut.xcmfb.ranb xdut.xcmfb.rbpt xdut.xcmfb.rbpb xdut.xcmfb.rbnt xdut.xcmfb.rbnb xcs2.stp xcs2.stn xadd.asp xadd.asn
-  meas tran hold find v($node) at=436.2n
+  meas tran hold find v($node) at=1061.2n
   alter vh$&k dc = $&hold
   let k = k + 1
 end
 let qd0 = v(xdut.sump) - v(OUTP)
-meas tran qv0 find qd0 at=436.2n
+meas tran qv0 find qd0 at=1061.2n
 alter vq0 dc = $&qv0
 alter rq0 = 1e-3
 alter lq0 = 1e15
 let qd1 = v(xdut.sumn) - v(OUTN)
-meas tran qv1 find qd1 at=436.2n
+meas tran qv1 find qd1 at=1061.2n
 alter vq1 dc = $&qv1
 alter rq1 = 1e-3
 alter lq1 = 1e15
 let qd2 = v(xdut.cmc) - v(OUTP)
-meas tran qv2 find qd2 at=436.2n
+meas tran qv2 find qd2 at=1061.2n
 alter vq2 dc = $&qv2
 alter rq2 = 1e-3
 alter lq2 = 1e15
 let qd3 = v(xdut.cmc) - v(OUTN)
-meas tran qv3 find qd3 at=436.2n
+meas tran qv3 find qd3 at=1061.2n
 alter vq3 dc = $&qv3
 alter rq3 = 1e-3
 alter lq3 = 1e15
