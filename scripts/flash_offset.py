@@ -110,7 +110,7 @@ def run_deck(text, folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode} in {folder}")
+        raise RunError(f"ngspice exited with {result.returncode} in {folder.relative_to(ROOT)}")
     return result.stdout
 
 

@@ -78,8 +78,23 @@ ff_hot   0.1317  3.964       1.984       20.3         153.1                   -0
 4. Mismatch
 -----------
 
-The mismatch run (make flash-mismatch, 20 seeds of tt_mm) has not been run
-on this version.
+The thresholds of 18 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1331.
+
+=====  =====================  ===============  =========================
+Latch  Mean offset (mV of V)  Sigma (mV of V)  Sigma at latch input (mV)
+=====  =====================  ===============  =========================
+D0     +72.7                  41.1             5.47
+D1     +23.9                  33.1             4.40
+D2     -3.2                   51.9             6.91
+D3     -24.9                  34.0             4.53
+D4     -10.6                  43.0             5.72
+D5     -42.1                  42.3             5.62
+D6     -86.0                  38.1             5.07
+=====  =====================  ===============  =========================
+
+The largest sigma is that of D2, 51.9 mV of V. The residue line of a 256-code mean, 4 (LSB/2 + 3 sigma) / 256, is then 4.67 mV, over its 3.7 mV budget.
+
+These seeds failed and are left out of the sigmas: seed 17 (ngspice exited with -15 in build/flash_offset/tt_seed17), seed 18 (ngspice exited with -15 in build/flash_offset/tt_seed18).
 
 5. Simulation cost
 ------------------

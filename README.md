@@ -18,24 +18,20 @@ rotates their selection.
 ## 1. Block diagram
 
 ```
-            +-------------------------------------------------------------+
- VINP/VINN  |        +-------------+  Vo1  +-------------+  Vo2           |
- ---------->+------->| integrator1 |------>| integrator2 |------+         |
-            |        | ota1, cmfb, |   |   | ota2, cmfb  |      |         |
-            |        | dac (7 units)|  |   +-------------+      |         |
-            |        +------^------+   |                       v         |
-            |   Vin         | SEL[0:6] |  4 Ca  +-----------------+ SUM  |
-            +---------------|----------+------->| adder 1 : 4 : 2 |----+ |
-            |  Ca           |                   +-----------------+    | |
-            |               |                                          v |
-            |        +------+------+  D[0:6]  +---------------------------+
-            |        |  dwa (RTL,  |<---------| flash: 7 StrongARM latches |
-            |        |  d_cosim)   |          | on a res_high_po ladder    |
-            |        +------+------+          | (VCM, VCMI, thresholds)    |
-            |               | CODE[2:0]       +----------------------------+
-            |  bias (beta multiplier)   clockgen (P1, P2, P1E, P2E,      |
-            |                                     STROBE, LCLK)           |
-            +-------------------------------------------------------------+
+                 Ca                              +-------+
+  Vin ---+-----------------------------------+-->|       |   SUM   +--------+  D[0:6]
+         |                                   |   | adder |-------->| flash  |---------+
+         |   +-------------+  Vo1   4 Ca     |   | 1:4:2 |         | 7 latch|         |
+         +-->| integrator1 |-------+-------->+   |       |         | ladder |         |
+             | ota1, cmfb, |       |             +-------+         +--------+         |
+             | dac 7 units |       |   +-------------+  Vo2  2 Ca      ^ VCM, VCMI      |
+             +------^------+       +-->| integrator2 |------> adder   |                |
+                    |                  +-------------+                                  |
+                    | SEL[0:6]              +------------------------+                   |
+                    +-----------------------| dwa (RTL, d_cosim)     |<------------------+
+                                            +-----------+------------+
+                                                        | CODE[2:0]
+   bias: beta multiplier, VBP VBPC VBN VBNC      clockgen: P1 P2 P1E P2E STROBE LCLK
 ```
 
 The blocks are hand-written SPICE subcircuits under circuits/, one a file.
