@@ -34,14 +34,14 @@ The table lists every finding with its coverage.
      - Tail headroom and saturation figures of integrator1_loop and
        integrator2_loop at every corner, at input common modes of 0.8, 0.9
        and 1.0 V (project rows on integrator 1).
-     - STATUS_DR1
+     - run in CI: tail headroom 0.48 V or more, every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V (integrator 1)
    * - DR-2
      - Phase margin sized for P2 alone leaves about 43 degrees in P1, where
        the feedback factor is 0.86 and the load 0.8 pF.
      - medium
      - Both phases are stated. The loop benches report the lower margin.
      - integrator1_loop and integrator2_loop in both phases at every corner.
-     - STATUS_DR2
+     - run in CI: lower of the two phases, 88 degrees or more at every corner
    * - DR-3
      - Standard-Vt transmission gates near mid-supply conduct through a
        nearly-off device at ss_cold, leaving up to 14 mV of code-dependent
@@ -51,7 +51,7 @@ The table lists every finding with its coverage.
        curve at ss_cold.
      - ``make ron-sweep`` at every corner, dc_mean at ss_cold, ``make
        modulator-fs02`` at +/-0.2 FS.
-     - STATUS_DR3
+     - run: ``make ron-sweep`` passes at every corner (worst 1.04 ns against 3 ns), dc_mean at ss_cold in CI, ``make modulator-fs02`` in doc/records/modulator.rst
    * - DR-4
      - A whole-circuit run of about 500 BSIM4 devices can take 8 CPU minutes,
        which pushes CI past its time.
@@ -59,7 +59,7 @@ The table lists every finding with its coverage.
      - The whole-circuit run must stay under 3 CPU minutes, and the CI budget
        counts runs as signoff expands them.
      - The modulator bench prints cpu_s and time_points.
-     - STATUS_DR4
+     - run, not met: 14 to 16 CPU minutes a run against 3, see doc/records/modulator.rst
    * - DR-5
      - Adder units of 50 fF leave about 7 fF of latch input, so the latch
        offset reaches 8 mV sigma against a 36 mV threshold step.
@@ -67,7 +67,7 @@ The table lists every finding with its coverage.
      - Adder unit equal to the DAC unit, latch sigma at most 4 mV, and a
        residue line in the DC budget.
      - ``make flash-mismatch``, then dc_mean_mismatch.
-     - STATUS_DR5
+     - run, not met: latch sigma 4.4 mV to 6.9 mV at the latch input and a residue line of 4.67 mV against 3.7 mV (doc/records/flash.rst); dc_mean_mismatch in CI
    * - DR-6
      - Integrating the OTA density over the band alone misses the sampled
        white noise, the drawn capacitance overstates Cu at ff_hot, and
@@ -77,14 +77,14 @@ The table lists every finding with its coverage.
        times the P2 noise bandwidth, and flicker in band.
      - tests/test_noise.py (known density and time constant, Cu at ff_hot,
        missing and garbled input), the noise bench at every corner.
-     - STATUS_DR6
+     - run: pytest cases pass; noise in CI at every corner. The recorded transient with trrandom sources is not yet run
    * - DR-7
      - A 0.2 mA ladder through the 10 ohm reference sources moves full scale
        by 4.6 mV at ff_hot.
      - medium
      - Ladder current at most 30 uA at ff_hot, MIM decoupling of its taps.
      - The modulator bench prints ladder_ua and ref_drop_mv.
-     - STATUS_DR7
+     - run in CI: ladder current and pin difference printed by every modulator run
    * - DR-8
      - An AC run of a switched-capacitor block held in one phase has no DC
        level at its virtual ground or CMFB node, so an OTA that is off can
@@ -95,7 +95,7 @@ The table lists every finding with its coverage.
        or the DC loop gain are off.
      - Both loop rows at every corner, and the planted fault
        cmfb_sense_open, which must fail cm_phase_margin.
-     - STATUS_DR8
+     - run in CI: both loop rows at every corner; the fault cmfb_sense_open reads 0 degrees at every corner
    * - DR-9
      - A beta multiplier stuck at zero current reads 0 % against its own
        final value.
@@ -105,7 +105,7 @@ The table lists every finding with its coverage.
        value.
      - startup at every corner and both ramps, and the planted fault
        bias_no_startup.
-     - STATUS_DR9
+     - run in CI: startup at every corner and both ramps; the fault bias_no_startup reads 100 % at every corner
    * - DR-10
      - An unknown state at the bridges makes the pointer unknown for the
        whole run, and a clock edge through it reaches Icarus twice.
@@ -114,7 +114,7 @@ The table lists every finding with its coverage.
        output, reset of the latches and the logic with RST_N.
      - The modulator bench counts dwa_errors and dwa_unknowns in every
        period, with the flash latches started at mid-rail.
-     - STATUS_DR10
+     - run in CI: tail headroom 0.48 V or more, every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V (integrator 1)0
    * - R2-1
      - The flash gives D[0:6] and the logic takes thermo[6:0]. Connected by
        position the ones start at the wrong end, a unit is used twice and
@@ -126,7 +126,7 @@ The table lists every finding with its coverage.
        units differ by more than one.
      - Project row dwa_in_circuit on dwa_errors, and tests/test_dcmean.py,
        where a reversed selection must fail.
-     - STATUS_R21
+     - fixed and run in CI: dwa_in_circuit reads 0, and the reversed selection fails its pytest case
    * - R2-2
      - OTA1's input common mode settles at VCMI + 0.9 V - Vin,cm, so 0.4 V to
        0.6 V over the allowed input common mode, and no bench runs at 0.8 V
@@ -136,4 +136,4 @@ The table lists every finding with its coverage.
        loop guard centres on VCMI + 0.9 V - vin_cm.
      - Project rows on settling, phase margin and DC mean at vin_cm = 0.8 V
        and 1.0 V.
-     - STATUS_R22
+     - fixed and run in CI: the loop bench leaves ten periods for the summing nodes to settle; rows at 0.8 V and 1.0 V
