@@ -131,6 +131,20 @@ given.
     deck now restores trtol with ``xtrtol``, uses KLU, and the flash shares
     one strobe buffer.
 
+5.5 The DWA check counts pointer slips at ff_hot and in one mismatch sample.
+    In the CI run of commit 7e703bc the check of every period reads 0 at tt
+    and ss_cold, which the row dwa_in_circuit holds, but 28 periods at ff_hot
+    (0 FS) and 38 and 222 periods in mismatch sample 2 at tt (0 and +0.5 FS).
+    In each case the selection is a correct rotation from a pointer one or
+    two units away from the one the check expects, and every later period
+    then counts, so each count comes from one slip. Those runs also report
+    the most Icarus time reversals (241 to 478). The cause is not found: a
+    flash output that changes near an LCLK edge and an input event that the
+    co-simulation applies out of order after a rejected time step are both
+    open. The mean error of those runs stays within 0.23 % FS. The row covers
+    tt and ss_cold only, so the slips fail no row, and they stay on the list
+    of open items.
+
 6. Noise
 --------
 
