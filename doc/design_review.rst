@@ -34,7 +34,7 @@ The table lists every finding with its coverage.
      - Tail headroom and saturation figures of integrator1_loop and
        integrator2_loop at every corner, at input common modes of 0.8, 0.9
        and 1.0 V (project rows on integrator 1).
-     - run in CI: tail headroom 0.48 V or more, every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V (integrator 1)
+     - run in CI: tail headroom 0.36 V or more (integrator 2 at ss_cold; 0.41 V for integrator 1 at ss_cold and 0.8 V), every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V for integrator 1
    * - DR-2
      - Phase margin sized for P2 alone leaves about 43 degrees in P1, where
        the feedback factor is 0.86 and the load 0.8 pF.
@@ -51,7 +51,7 @@ The table lists every finding with its coverage.
        curve at ss_cold.
      - ``make ron-sweep`` at every corner, dc_mean at ss_cold, ``make
        modulator-fs02`` at +/-0.2 FS.
-     - run: ``make ron-sweep`` passes at every corner (worst 1.04 ns against 3 ns), dc_mean at ss_cold in CI, ``make modulator-fs02`` in doc/records/modulator.rst
+     - run: ``make ron-sweep`` passes at every corner (worst 1.04 ns against 3 ns), dc_mean at ss_cold in CI (0.00 % FS), ``make modulator-fs02`` at +/-0.2 FS (0.20 % FS worst, ss_cold)
    * - DR-4
      - A whole-circuit run of about 500 BSIM4 devices can take 8 CPU minutes,
        which pushes CI past its time.
@@ -59,7 +59,7 @@ The table lists every finding with its coverage.
      - The whole-circuit run must stay under 3 CPU minutes, and the CI budget
        counts runs as signoff expands them.
      - The modulator bench prints cpu_s and time_points.
-     - run, not met: 14 to 16 CPU minutes a run against 3, see doc/records/modulator.rst
+     - run, not met: 14 to 19 CPU minutes a run against 3 and a CI run of 91 minutes, see doc/records/modulator.rst
    * - DR-5
      - Adder units of 50 fF leave about 7 fF of latch input, so the latch
        offset reaches 8 mV sigma against a 36 mV threshold step.
@@ -67,7 +67,7 @@ The table lists every finding with its coverage.
      - Adder unit equal to the DAC unit, latch sigma at most 4 mV, and a
        residue line in the DC budget.
      - ``make flash-mismatch``, then dc_mean_mismatch.
-     - run, not met: latch sigma 4.4 mV to 6.9 mV at the latch input and a residue line of 4.67 mV against 3.7 mV (doc/records/flash.rst); dc_mean_mismatch in CI
+     - run, not met: latch sigma 4.4 mV to 6.9 mV at the latch input and a residue line of 4.67 mV against 3.7 mV (doc/records/flash.rst); dc_mean_mismatch met in CI (0.78 % FS worst)
    * - DR-6
      - Integrating the OTA density over the band alone misses the sampled
        white noise, the drawn capacitance overstates Cu at ff_hot, and
@@ -84,7 +84,7 @@ The table lists every finding with its coverage.
      - medium
      - Ladder current at most 30 uA at ff_hot, MIM decoupling of its taps.
      - The modulator bench prints ladder_ua and ref_drop_mv.
-     - run in CI: ladder current and pin difference printed by every modulator run
+     - run in CI: ladder current 16 uA to 22 uA, pins 0.5 mV to 0.6 mV below 1.0 V
    * - DR-8
      - An AC run of a switched-capacitor block held in one phase has no DC
        level at its virtual ground or CMFB node, so an OTA that is off can
@@ -95,7 +95,7 @@ The table lists every finding with its coverage.
        or the DC loop gain are off.
      - Both loop rows at every corner, and the planted fault
        cmfb_sense_open, which must fail cm_phase_margin.
-     - run in CI: both loop rows at every corner; the fault cmfb_sense_open reads 0 degrees at every corner
+     - run in CI: both loop rows at every corner (88 degrees and 85 degrees or more); the fault cmfb_sense_open is caught
    * - DR-9
      - A beta multiplier stuck at zero current reads 0 % against its own
        final value.
@@ -105,7 +105,7 @@ The table lists every finding with its coverage.
        value.
      - startup at every corner and both ramps, and the planted fault
        bias_no_startup.
-     - run in CI: startup at every corner and both ramps; the fault bias_no_startup reads 100 % at every corner
+     - run in CI: startup at every corner and both ramps (2.47 % worst); the fault bias_no_startup is caught
    * - DR-10
      - An unknown state at the bridges makes the pointer unknown for the
        whole run, and a clock edge through it reaches Icarus twice.
@@ -114,7 +114,7 @@ The table lists every finding with its coverage.
        output, reset of the latches and the logic with RST_N.
      - The modulator bench counts dwa_errors and dwa_unknowns in every
        period, with the flash latches started at mid-rail.
-     - run in CI: tail headroom 0.48 V or more, every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V (integrator 1)0
+     - run in CI: tail headroom 0.36 V or more (integrator 2 at ss_cold; 0.41 V for integrator 1 at ss_cold and 0.8 V), every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V for integrator 10
    * - R2-1
      - The flash gives D[0:6] and the logic takes thermo[6:0]. Connected by
        position the ones start at the wrong end, a unit is used twice and

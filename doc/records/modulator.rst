@@ -44,12 +44,51 @@ code modulo 7 at every LCLK edge.
 2. Results
 ----------
 
-RESULTS
+The runs below are schematic runs. The first table comes from the CI run of
+commit 7e703bc (``signoff run signoff/macrosigma.toml`` on 8 cores), the
+second from ``make modulator-fs02`` on the same commit.
+
+The CI run gave the following, worst over the three inputs (-0.5, 0 and
++0.5 FS) at each point.
+
+==================== ============== =========== ================ ==========
+Point                mean_error_pct power_mw    dwa_errors       cpu_s
+==================== ============== =========== ================ ==========
+tt                   0.22           1.78        0                852 to 870
+ss_cold              0.00           1.06        0                902 to 948
+ss_hot               0.11           1.66        0                847 to 920
+ff_hot               0.22           2.92        28 (0 FS)        1001 to 1023
+tt, 5 samples        0.78           1.68 to 1.76 38, 222 (sample 2) 911 to 957
+ss_cold, +0.5 FS,    0.11           1.06        0                1077, 1128
+0.8 V and 1.0 V
+input common mode
+==================== ============== =========== ================ ==========
+
+The DWA errors at ff_hot and in mismatch sample 2 are each one pointer slip,
+after which every period counts. The row dwa_in_circuit covers tt and
+ss_cold, where the check reads 0. The slips are open and described in the
+design notes.
+
+``make modulator-fs02`` gave the following at 0.9 V input common mode.
+
+========== ========= ============== ========= ==========
+Corner     Input     mean_error_pct code_mean dwa_errors
+========== ========= ============== ========= ==========
+tt         -0.2 FS   0.02           2.8008    0
+tt         +0.2 FS   0.02           4.1992    0
+ss_cold    -0.2 FS   0.20           2.7930    0
+ss_cold    +0.2 FS   0.02           4.1992    0
+========== ========= ============== ========= ==========
+
+In the CI run the ladder drew 16.1 uA (ss_hot) to 21.6 uA (ff_hot), within
+the 30 uA of the plan, and the reference difference at the pins lay 0.52 mV
+to 0.61 mV below 1.0 V. The figure is read from the bottom resistor of the
+ladder, which also carries the VCMI tap's switched load.
 
 3. Simulation time
 ------------------
 
-A whole-circuit run takes CPU_RANGE of CPU time on this machine, against the
+A whole-circuit run takes 14 to 19 CPU minutes on this machine, against the
 3 CPU minutes of the plan's CI budget. The following was tried, with the time
 of one clock period at tt measured on short runs:
 
@@ -66,5 +105,6 @@ of one clock period at tt measured on short runs:
 
 The remaining cost is 576 MOSFETs of the kit's BSIM4 models, each with
 body-resistance nodes, at about 5 ms per Newton iteration. The full CI run
-takes about 75 minutes on 8 cores instead of the 30 minutes aimed at, almost
-all of it in the 29 whole-circuit runs.
+takes about 90 minutes on 8 cores instead of the 30 minutes aimed at, almost
+all of it in the 29 whole-circuit runs. The CI run of commit 7e703bc took 91
+minutes, of which the spec check took 85 and the two planted faults 3.

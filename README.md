@@ -60,8 +60,8 @@ Worst means the worst value over the corners and points that the row names.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.22 % FS | tt, -0.5 and +0.5 FS | schematic, CI | met |
-| dc_mean: every corner | 1 % FS | DC_MEAN_WORST | DC_MEAN_WHERE | schematic, CI | met |
-| dc_mean_mismatch: 5 samples at tt | 1 % FS | MM_WORST | MM_WHERE | schematic, CI | met |
+| dc_mean: every corner | 1 % FS | 0.22 % FS | tt and ff_hot | schematic, CI | met |
+| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.78 % FS | sample 4, -0.5 FS | schematic, CI | met |
 | power at tt, 1.8 V, 27 C | 4 mW | 1.79 mW | tt, 0 FS | schematic, CI | met |
 | noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 30.9 uVrms | ff_hot | schematic, CI | met (stretch 35 met) |
 | settling of integrator 1 to 0.1 % | 20 ns | 19.0 ns | ss_cold | schematic, CI | met (layout row open) |
@@ -79,14 +79,17 @@ The project's own rows hold the following, in the same run.
 | dwa_in_circuit: periods with a wrong DWA selection, tt and ss_cold | 0 | 0 | every point | met |
 | settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 19.1 ns | ss_cold, 0.8 V | met |
 | phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 88.2 / 86.9 deg | ff_hot / ss_cold | met |
-| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | INCM_WORST | INCM_WHERE | met |
+| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 1.0 V | met |
 | clock_nonoverlap_12 / clock_nonoverlap_21 | 0.5 ns | 0.76 / 0.78 ns | ff_hot | met |
 
-A whole-circuit run of 272 periods takes 14 to 16 CPU minutes (cpu_s, printed
-by every modulator run), against the 3 CPU minutes of the plan's budget.
-doc/records/modulator.rst says what was tried. The ladder draws 16 uA to
-19 uA and the references at the pins lie 0.5 mV to 0.6 mV below the source
-difference of 1.0 V.
+A whole-circuit run of 272 periods takes 14 to 19 CPU minutes (cpu_s, printed
+by every modulator run), against the 3 CPU minutes of the plan's budget, and
+the CI run took 91 minutes on 8 cores. doc/records/modulator.rst says what
+was tried, and holds the recorded runs at +/-0.2 FS. The ladder draws 16 uA
+to 22 uA and the references at the pins lie 0.5 mV to 0.6 mV below the
+source difference of 1.0 V. Outside the points of dwa_in_circuit, the DWA
+check counts one pointer slip at ff_hot and one in a mismatch sample at tt,
+which is open (doc/design_notes.rst).
 
 ## 3. Getting started
 
