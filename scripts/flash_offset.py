@@ -211,6 +211,12 @@ def corners_section(results):
     return text
 
 
+def revision():
+    """The short hash of the checked-out commit, or 'unknown' outside git."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown"
+
+
 def mismatch_section(samples, failures, gains):
     lines = []
     if len(samples) >= 2:
@@ -221,7 +227,8 @@ def mismatch_section(samples, failures, gains):
         index, largest = worst(sigma_v)
         residue = residue_mv(largest)
         verdict = "within" if residue <= RESIDUE_BUDGET_MV else "over"
-        lines.append(f"The thresholds of {len(samples)} seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) "
+        lines.append(f"``make flash-mismatch`` wrote this section from schematic runs of commit {revision()}. "
+                     f"The thresholds of {len(samples)} seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) "
                      f"give the sigmas below. The latch input is referred through the mean adder gain g = {gain:.4f}.")
         lines.append("")
         lines.append(table(["Latch", "Mean offset (mV of V)", "Sigma (mV of V)", "Sigma at latch input (mV)"], rows))

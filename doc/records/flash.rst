@@ -78,7 +78,7 @@ ff_hot   0.1317  3.964       1.984       20.3         153.1                   -0
 4. Mismatch
 -----------
 
-The thresholds of 18 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1331.
+``make flash-mismatch`` wrote this section from schematic runs of commit a72d3a9. The thresholds of 18 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1331.
 
 =====  =====================  ===============  =========================
 Latch  Mean offset (mV of V)  Sigma (mV of V)  Sigma at latch input (mV)
