@@ -61,6 +61,23 @@ given.
     time step. The inductor and its series resistor are altered after the
     transient.
 
+3.6 Loop-bench results of one phase were lost in the next.
+    ngspice vectors belong to the plot of the analysis that made them. The
+    bench keeps every result that crosses phases in a variable.
+
+3.7 The loop bench read 0 degrees at 1.0 V input common mode.
+    Reset parks the summing nodes at VCMI, and their common mode reaches
+    VCMI + 0.9 V - vin_cm only over some ten periods, so after seven periods
+    the guard saw 58 mV of error. A first fix that held the DAC units low for
+    the added periods integrated a full-scale step every period and railed
+    the integrator. The units now alternate low and high for ten periods
+    before the pattern, which keeps the output near zero, and every point
+    at 0.8 V to 1.0 V passes.
+
+3.8 A Ron sweep through the whole integrator barely converged.
+    The integrator has floating nodes in a DC sweep. The top-plate gate is
+    now swept from its own lines taken out of integrator1.sp.
+
 4. Quantizer and adder
 ----------------------
 
@@ -94,7 +111,12 @@ given.
     both outputs of the core dip before a slow decision, so the losing
     side's pfet briefly pulled Q low. The SR latch is now a NAND pair.
 
-4.6 The outer thresholds left the bench's range at ss_cold.
+4.6 The flash check missed the outer thresholds.
+    Its staircase spanned only +/-3/7 V, and the outer thresholds lie at
+    +/-6/7 V. It now spans +/-1.3 V, in 8 mV steps, because a 32 mV step
+    showed kickback from the early deciders as a false D3 offset.
+
+4.7 The outer thresholds left the bench's range at ss_cold.
     With the new STROBE the reference gates' 6.5 um capacitors held their
     charge better than the shared sum nodes. They are now 4 um, which gives
     thresholds 0.91 to 0.97 of ideal at tt and 0.82 to 1.20 over the corners.
@@ -161,7 +183,12 @@ given.
     the L = 0.5 um VBN diode over the corners, and the output common mode
     moved by up to 54 mV. Stacks of reference-length segments track it.
 
-6.3 The first stack missed the output common-mode guard at ff_hot.
+6.3 The noise bench's operating point put both outputs at the rail.
+    The noiseless servo that stands in for the CMFB at DC drove CMC with the
+    wrong sign. A higher CMC sinks more current and lowers the outputs, so the
+    servo now raises CMC when the output common mode is above VCM.
+
+6.4 The first stack missed the output common-mode guard at ff_hot.
     The heavier CMC load raised the CMFB's common-mode offset at ff_hot from
     15 mV to 26 mV. The sinks were widened so that they balance 13 mV below
     VBN at tt, which centres the output common mode between ss_cold and
