@@ -8,6 +8,7 @@ JOBS    ?= $(shell nproc)
 
 RTL     := rtl/dwa.sv rtl/dwa_cosim.sv
 COSIM   := build/rtl/dwa_cosim.vvp
+TRACE   := build/rtl/dwa_trace.vvp
 
 .PHONY: all rtl test signoff check modulator-tt setup clean
 
@@ -22,6 +23,11 @@ rtl: $(COSIM)
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# diagnostic image that prints every input change it receives
+$(TRACE): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -DDWA_TRACE -o $@ $(RTL)
 
 # ----------------------------------------------------------------------------
 # Runs and tests

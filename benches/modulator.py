@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from macrosigma import dcmean, ngspice, waveforms  # noqa: E402
 
 DECK = ngspice.ROOT / "benches" / "modulator_dc.sp"
 SAMPLE_AT = 55e-9  # late in P2, when SEL drives the DAC
+BEFORE_STROBE = 0.1e-9
 
 
 def main():
@@ -30,7 +32,8 @@ def main():
     counted = int(ngspice.deck_parameter(DECK, "counted"))
 
     # Run folder
-    image = ngspice.ROOT / "build" / "rtl" / "dwa_cosim.vvp"
+    # The diagnostic run of the logic's input edges swaps in its trace image.
+    image = ngspice.ROOT / os.environ.get("DWA_IMAGE", "build/rtl/dwa_cosim.vvp")
     if not image.is_file():
         raise ngspice.SimulationError(f"{image.relative_to(ngspice.ROOT)} is missing: run make rtl first")
     link = folder / "dwa_cosim.vvp"
@@ -40,6 +43,14 @@ def main():
     # Netlist first, so that its cells win over the deck's own includes
     body = ngspice.deck_body(DECK,
                              {"dc_input": repr(dc_input), "vin_cm": repr(vin_cm)})
+
+    # The recorded comparison with ngspice's own set-up for a circuit with
+    # XSPICE devices reruns the deck with trtol 1 and no device bypass.
+    if os.environ.get("MODULATOR_REFERENCE") == "1":
+        body, tolerances = re.subn(r"(?m)^set xtrtol=\d+$", "set xtrtol=1", body)
+        body, options = re.subn(r"(?m)^(\.options .*)\bbypass=1\b", r"\1bypass=0", body)
+        if (tolerances, options) != (1, 1):
+            raise ngspice.SimulationError("the deck's xtrtol and bypass lines were not found")
     text = "\n".join(["modulator_dc", f".include {header}", f".include {netlist}", body, ".end", ""])
     log, cpu = ngspice.run(text, folder, "modulator_dc")
     found = ngspice.measures(log)
@@ -70,12 +81,32 @@ def main():
     for message in report.messages:
         print(f"# dwa: {message}")
 
+    # Decisions against the sum at the strobe
+    analog = waveforms.read_wrdata(folder / "analog.txt")
+    strobes = [edge for edge in waveforms.rising_edges(analog["time"], analog["xdut.strobe"], vdd / 2)
+               if edge > release[0]]
+    decided, sums = [], []
+    for index, instant in enumerate(instants):
+        inside = [edge for edge in strobes if instant - SAMPLE_AT <= edge < instant]
+        if not inside:
+            if decided:
+                raise waveforms.WaveformError(f"period {index} has no strobe")
+            continue
+        total = waveforms.sample(analog["time"], analog["xdut.sump"] - analog["xdut.sumn"], [inside[-1] - BEFORE_STROBE])
+        decided.append(index)
+        sums.append(float(total[0]))
+    counts = [None if None in word else sum(word) for word in (thermo[index] for index in decided)]
+    wrong = dcmean.decision_errors(sums, counts)
+    for period in wrong[:10]:
+        print(f"# decision: period {decided[period]}: code {counts[period]} for a sum of {sums[period] * 1e3:.1f} mV")
+
     # Figures
     codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
     power = dcmean.supply_power_mw([(vdd, found["idd_avg"]), (vrefp, found["irefp_avg"]), (vrefn, found["irefn_avg"])])
     print(f"mean_error_pct = {dcmean.mean_error_pct(codes, dc_input):.4f}")
     print(f"code_mean = {sum(codes) / len(codes):.4f}")
     print(f"power_mw = {power:.4f}")
+    print(f"decision_errors = {len(wrong)}")
     print(f"dwa_errors = {report.errors}")
     print(f"dwa_unknowns = {report.unknowns}")
     print(f"dwa_use_spread = {report.use_spread}")
@@ -85,6 +116,11 @@ def main():
     print(f"cosim_reversals = {ngspice.reversals(log)}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {int(found['time_points'])}")
+    for label, name in (("Rejected timepoints", "rejected_points"), ("Transient iterations", "iterations")):
+        counted = re.search(rf"(?m)^{label} = (\d+)", log)
+        if not counted:
+            raise ngspice.SimulationError(f"the run printed no {label.lower()}; see {folder}/modulator_dc.log")
+        print(f"{name} = {counted[1]}")
 
 
 if __name__ == "__main__":

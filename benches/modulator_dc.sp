@@ -60,10 +60,14 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 * 0.5 ns grid for the period samples, and the time step is held to 5 ns.
 * The control section ends with quit, because ngspice in batch mode would
 * otherwise run the transient a second time with the co-simulation spent.
-* XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the run
-* time for no gain here, so xtrtol restores the analog default.
+* The strobe edges are timed inside the clock generator, so no breakpoint
+* announces them. With xtrtol above 3 the solver reaches them in steps of
+* 0.3 ns to 0.5 ns and the latches can settle on a state that their inputs
+* never called for. ngspice's own choice with XSPICE devices is 1, which
+* gave the same codes as 3 at twice the time points. Device bypass skips the
+* many switches and gates whose terminals have not moved.
 
-.options klu
+.options klu bypass=1
 .csparam tstop = {(settle + counted) * period}
 
 .meas tran idd_avg   avg i(vvdd)   from={settle * period} to={(settle + counted) * period}
@@ -77,13 +81,16 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn) @r.xdut.xflash.xlad.xr1.rbody[i]
-set xtrtol=7
+save xdut.STROBE xdut.SUMP xdut.SUMN
+set xtrtol=3
 tran 0.5n $&tstop 0 5n
 let time_points = length(time)
 print time_points
-linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+rusage all
 set wr_singlescale
 set wr_vecnames
+wrdata analog.txt xdut.STROBE xdut.SUMP xdut.SUMN
+linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 wrdata digital.txt CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 quit
 .endc

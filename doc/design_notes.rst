@@ -150,8 +150,9 @@ given.
     ngspice cut the truncation tolerance from 7 to 1 because XSPICE devices
     are present, chose the sparse solver, and the flash's seven strobe
     buffers and 35-device latches took 60 % of every Newton iteration. The
-    deck now restores trtol with ``xtrtol``, uses KLU, and the flash shares
-    one strobe buffer.
+    deck now uses KLU and the flash shares one strobe buffer. Restoring trtol
+    to 7 with ``xtrtol`` halved the time but made wrong decisions (5.6), so
+    the deck sets ``xtrtol=3``.
 
 5.5 The DWA check counts pointer slips at ff_hot and in one mismatch sample.
     In the CI run of commit 7e703bc the check of every period reads 0 at tt
@@ -166,6 +167,27 @@ given.
     open. The mean error of those runs stays within 0.23 % FS. The row covers
     tt and ss_cold only, so the slips fail no row, and they stay on the list
     of open items.
+
+5.6 Whole runs made wrong decisions every few tens of periods.
+    With ``xtrtol=7`` the codes of whole runs held bursts such as 5 3 7 7 4
+    at tt and jumps between 0 and 7 at ff_hot, while the 256-code mean still
+    read 0.22 % FS. The latch clock's edges are timed inside the clock
+    generator, so no breakpoint announces them, and in 15-period runs with
+    every time point kept the solver carried the latch clock through its
+    swing in single steps of up to 0.27 ns (rising, ff_hot) and 0.47 ns to
+    0.5 ns (falling). Inside such a step the regeneration or the precharge
+    of the cores is one quasi-static Newton problem for which both latch
+    states are solutions. At tt two cores re-decided on the sum that P2 had
+    just reset to VCM as the strobe fell, so code 5 became 3. At ff_hot the
+    decision itself fell in a 0.27 ns step and gave code 1 where the sum
+    called for 2. A charge tolerance of 1e-15 or 1e-16 left the wrong
+    codes in place and gear integration changed the codes at 1.5 times the
+    time. With ``xtrtol=3`` the same edges take steps of at most 28 ps
+    rising and 149 ps falling, and 38-period runs at tt and ff_hot give
+    exactly the codes of ngspice's own choice (``xtrtol=1``) at 65 % of its
+    CPU time. The deck sets ``xtrtol=3``, and the modulator bench counts
+    every decision that lies two codes or more from the sum at the strobe
+    (decision_errors).
 
 6. Noise
 --------

@@ -10,6 +10,10 @@ from .waveforms import WaveformError, finite
 
 UNITS = 7
 
+# The ladder's tap spacing of 2/52 V equals (2/7) g for this adder gain, so the
+# flash thresholds fall at the loop's ideal levels when g is this value.
+ADDER_GAIN = 7 / 52
+
 
 def level(code):
     """Differential DAC level in volts (FS = 1 V) for a code of 0 to 7."""
@@ -24,6 +28,35 @@ def mean_error_pct(codes, dc_input):
     if any(code is None or not 0 <= code <= UNITS for code in codes):
         raise WaveformError("an output code is unknown or out of range")
     return abs(float(np.mean([level(code) for code in codes])) - dc_input) * 100
+
+
+def ideal_code(loop_level):
+    """Code that ideal thresholds at (2i - 6)/7 give for a loop-scale level."""
+    return sum(1 for index in range(UNITS) if loop_level > (2 * index - 6) / UNITS)
+
+
+def decision_errors(sums, codes, gain=ADDER_GAIN):
+    """Periods whose code lies two or more codes from the ideal decision.
+
+    sums holds the differential latch input just before each strobe and codes
+    the thermometer count that the flash then held, or None where a bit was
+    unknown, which counts as wrong. A flash offset or a threshold scale error
+    moves a decision by one code near a threshold, so only a step of two
+    codes or more counts as a wrong decision.
+    """
+    sums, codes = list(sums), list(codes)
+    if len(sums) != len(codes):
+        raise WaveformError("the sums and the codes differ in length")
+    if not codes:
+        raise WaveformError("no decisions to check")
+    wrong = []
+    for period, (total, code) in enumerate(zip(sums, codes)):
+        finite(total, "a sum at the strobe")
+        if code is not None and not 0 <= code <= UNITS:
+            raise WaveformError(f"decision {period} is out of range")
+        if code is None or abs(code - ideal_code(total / gain)) >= 2:
+            wrong.append(period)
+    return wrong
 
 
 def supply_power_mw(supplies):

@@ -10,3 +10,36 @@
 modulator-fs02: rtl
 	signoff sim $(CONFIG) modulator --corner tt,ss_cold --at dc_input=-0.2,0.2 --at vin_cm=0.9 --samples 0 \
 	    -j 4 --out build/modulator-fs02
+
+# ----------------------------------------------------------------------------
+# Logic input edges
+# ----------------------------------------------------------------------------
+# Whole runs with the trace image of the logic, whose log holds every input
+# change that the logic received. The script holds the clock edges against
+# the LCLK crossings of the waveform and writes doc/records/dwa_trace.rst.
+
+.PHONY: dwa-trace
+
+dwa-trace: rtl build/rtl/dwa_trace.vvp
+	-DWA_IMAGE=build/rtl/dwa_trace.vvp signoff sim $(CONFIG) modulator --corner tt,ss_cold,ss_hot,ff_hot \
+	    --at dc_input=-0.5,0,0.5 --samples 0 -j 4 --out build/dwa-trace
+	$(PYTHON) scripts/dwa_trace.py build/dwa-trace
+
+# ----------------------------------------------------------------------------
+# Set-up against ngspice's own choice
+# ----------------------------------------------------------------------------
+# Whole runs with the deck's set-up and with trtol 1 and no device bypass,
+# compared in doc/records/modulator_setup.rst. Each reference run costs about
+# twice a deck run, so the points are set by SETUP_CORNERS and SETUP_INPUTS.
+
+SETUP_CORNERS ?= tt,ff_hot
+SETUP_INPUTS  ?= 0
+
+.PHONY: modulator-setup
+
+modulator-setup: rtl
+	-signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) --samples 0 \
+	    -j 2 --out build/setup-deck
+	-MODULATOR_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) \
+	    --samples 0 -j 2 --out build/setup-reference
+	$(PYTHON) scripts/setup_compare.py build/setup-deck build/setup-reference

@@ -27,4 +27,12 @@ module dwa_cosim (
 
     assign outputs = {sel[0], sel[1], sel[2], sel[3], sel[4], sel[5], sel[6], code[0], code[1], code[2]};
 
+`ifdef DWA_TRACE
+    // Input trace
+    // The diagnostic image prints every input change at the time the logic
+    // receives it, so that edges can be matched with the analog LCLK.
+    always @(inputs)
+        $display("dwa_input %0.4f %b", $realtime, inputs);
+`endif
+
 endmodule

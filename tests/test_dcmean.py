@@ -121,3 +121,61 @@ def test_logic_levels_and_edges():
     ramp = np.clip((time - 2e-9) * 0.9e9, 0, 1.8)  # crosses 0.9 V at 3 ns
     assert waveforms.rising_edges(time, ramp, 0.9) == pytest.approx([3e-9])
     assert waveforms.rising_edges(time, 1.8 - ramp, 0.9) == []
+
+
+# Decisions against the sum at the strobe
+
+GAIN = dcmean.ADDER_GAIN
+
+
+def test_ideal_code_at_known_levels():
+    assert dcmean.ideal_code(0.0) == 3
+    assert dcmean.ideal_code(0.5) == 5
+    assert dcmean.ideal_code(-0.5) == 2
+    assert dcmean.ideal_code(1.2) == 7
+    assert dcmean.ideal_code(-1.2) == 0
+
+
+def test_right_decisions_have_no_errors():
+    levels = [0.5, 0.1, -0.3, 0.9, -1.0, 0.0]
+    codes = [dcmean.ideal_code(level) for level in levels]
+    assert dcmean.decision_errors([level * GAIN for level in levels], codes) == []
+
+
+def test_planted_wrong_decision_is_caught():
+    # the complement of code 5 is 2, as a flipped flash gives
+    levels = [0.5, 0.5, 0.5, 0.5]
+    codes = [5, 5, 2, 5]
+    assert dcmean.decision_errors([level * GAIN for level in levels], codes) == [2]
+
+
+def test_one_code_near_a_threshold_is_not_an_error():
+    # 0.28 lies just below the threshold at 2/7, where a scaled flash says 5
+    assert dcmean.decision_errors([0.28 * GAIN, -0.28 * GAIN], [5, 2]) == []
+
+
+def test_swapped_sum_sign_is_caught():
+    levels = [0.6, -0.6]
+    codes = [dcmean.ideal_code(level) for level in levels]
+    assert dcmean.decision_errors([-level * GAIN for level in levels], codes) == [0, 1]
+
+
+def test_gain_off_by_two_is_caught():
+    levels = [0.9, -0.9]
+    codes = [dcmean.ideal_code(level) for level in levels]
+    assert dcmean.decision_errors([level * GAIN for level in levels], codes, gain=2 * GAIN) == [0, 1]
+
+
+def test_unknown_decision_counts():
+    assert dcmean.decision_errors([0.0, 0.0], [None, 3]) == [0]
+
+
+def test_garbled_decisions_fail():
+    with pytest.raises(WaveformError):
+        dcmean.decision_errors([0.0, 0.1], [3])
+    with pytest.raises(WaveformError):
+        dcmean.decision_errors([0.0], [9])
+    with pytest.raises(WaveformError):
+        dcmean.decision_errors([float("nan")], [3])
+    with pytest.raises(WaveformError):
+        dcmean.decision_errors([], [])
