@@ -22,10 +22,8 @@ XMsp1n    botp    P1      INP     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.1
 XMsp1p    botp    P1B     INP     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 XMsp2n    botp    P2      VCM     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMsp2p    botp    P2B     VCM     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMsp3n    topp    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMsp3p    topp    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMsp3n    topp    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1  $ top plates sit near VCMI, so one nfet passes them
 XMsp4n    topp    P2E     sump    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMsp4p    topp    P2EB    sump    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 * plate estimate and wire estimate
 Cbsp      botp    VSS 9f
 Cwp       topp    VSS 3f
@@ -35,9 +33,7 @@ XMsn1p    botn    P1B     INN     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.3
 XMsn2n    botn    P2      VCM     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMsn2p    botn    P2B     VCM     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 XMsn3n    topn    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMsn3p    topn    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 XMsn4n    topn    P2E     sumn    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMsn4p    topn    P2EB    sumn    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 * plate estimate and wire estimate
 Cbsn      botn    VSS 9f
 Cwn       topn    VSS 3f
@@ -56,14 +52,10 @@ Cbin      OUTN    VSS 9f
 * ----------------------------------------------------------------------------
 XMrsn     rst     RST_N   VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.65  L=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 mult=1
 XMrsp     rst     RST_N   VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.3   L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 mult=1
-XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMrspp    sump    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1  $ VCMI and CMC lie below 0.7 V, so reset needs no pfet
 XMrsnn    sumn    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMrsnp    sumn    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMropn    OUTP    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMropp    OUTP    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMronn    OUTN    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-XMronp    OUTN    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=2     L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 
 * ----------------------------------------------------------------------------
 * wire estimate
