@@ -2,7 +2,9 @@
 # Makefile    build, tests and recorded runs of macrosigma-monitor
 # ============================================================================
 
+SHELL   := /bin/bash
 CONFIG  := signoff/macrosigma.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
@@ -47,9 +49,15 @@ test: setup
 signoff: setup rtl
 	signoff run $(CONFIG) -j $(JOBS)
 
-# everything that CI runs; the open items are printed whatever the verdict
+# everything that CI runs; the open items are printed whatever the verdict,
+# with the wall and CPU time of each sign-off run (user and system time
+# include the simulators that signoff starts)
 check: setup rtl test
-	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    TIMEFORMAT="sign-off time of $$config: wall %1R s, CPU %1U s user + %1S s system"; \
+	    time signoff run $$config -j $(JOBS) || status=$$?; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
