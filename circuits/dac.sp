@@ -53,18 +53,14 @@ XMlop     lb      lo      VDD     VDD  sky130_fd_pr__pfet_01v8     W=2     L=0.1
 XCup      TOPP    BOTP    sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
 XMsipn    BOTP    P1      VINP    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1  $ Ron from the ss_cold sweep
 XMsipp    BOTP    P1B     VINP    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMrppn    BOTP    hi      VREFP   VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrppp    BOTP    hb      VREFP   VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMrppp    BOTP    hb      VREFP   VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1  $ 1.4 V needs only the pfet, 0.4 V only the nfet
 XMrnpn    BOTP    lo      VREFN   VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrnpp    BOTP    lb      VREFN   VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 
 * N side
 XCun      TOPN    BOTN    sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
 XMsinn    BOTN    P1      VINN    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMsinp    BOTN    P1B     VINN    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 XMrnnn    BOTN    hi      VREFN   VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrnnp    BOTN    hb      VREFN   VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMrpnn    BOTN    lo      VREFP   VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 XMrpnp    BOTN    lb      VREFP   VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 
 * plate estimate and wire estimate

@@ -2,7 +2,9 @@
 # switches.mk    on-resistance sweep of the transmission gates
 # ============================================================================
 # A 1 uA test current enters the capacitor side of each gate while its source
-# side is swept from 0.3 V to 1.5 V. The DAC gates are swept inside the DAC.
+# side is swept over the range that the gate passes: 0.3 V to 1.5 V for the
+# input gate, and 0.1 V either side of VREFP and VREFN for the single-device
+# reference switches. The DAC gates are swept inside the DAC.
 # The top-plate gate is taken line by line from integrator1.sp, because a DC
 # sweep of the whole integrator has floating nodes and barely converges.
 
@@ -63,12 +65,12 @@ alter vp1b dc = $(word 2,$(RON_$(1)))
 alter vp2 dc = $(word 2,$(RON_$(1)))
 alter vp2b dc = 0
 alter vsel dc = $(word 2,$(RON_$(1)))
-dc vs 0.3 1.5 0.01
+dc vs 1.3 1.5 0.01
 let ron = (v(xdac.bp0) - v(vs)) / 1u
 let worst = vecmax(ron)
 echo "ron $(1) dac_vrefp $$&worst"
 alter vsel dc = 0
-dc vs 0.3 1.5 0.01
+dc vs 0.3 0.5 0.01
 let ron = (v(xdac.bp0) - v(vs)) / 1u
 let worst = vecmax(ron)
 echo "ron $(1) dac_vrefn $$&worst"
