@@ -29,10 +29,17 @@ module dwa_cosim (
 
 `ifdef DWA_TRACE
     // Input trace
-    // The diagnostic image prints every input change at the time the logic
-    // receives it, so that edges can be matched with the analog LCLK.
-    always @(inputs)
-        $display("dwa_input %0.4f %b", $realtime, inputs);
+    // The diagnostic image writes every input change at the time the logic
+    // receives it, so that edges can be matched with the analog LCLK. A file
+    // of its own keeps the lines apart from the shim's messages on stdout.
+    integer trace;
+
+    initial trace = $fopen("dwa_trace.txt", "w");
+
+    always @(inputs) begin
+        $fdisplay(trace, "dwa_input %0.4f %b", $realtime, inputs);
+        $fflush(trace);
+    end
 `endif
 
 endmodule

@@ -6,8 +6,9 @@
 
     dwa_trace.py FOLDER [--record FILE]
 
-FOLDER is the signoff output folder of runs made with the trace image, whose
-logs hold a 'dwa_input' line for every input change that the logic received.
+FOLDER is the signoff output folder of runs made with the trace image, which
+writes a 'dwa_input' line for every input change that the logic received into
+dwa_trace.txt in the run folder.
 """
 
 import argparse
@@ -33,7 +34,10 @@ def run_figures(folder):
         raise waveforms.WaveformError(f"{folder}: no vdd in the header")
     vdd = float(found[1])
 
-    changes = edges.read_trace(log)
+    trace = folder / "dwa_trace.txt"
+    if not trace.is_file():
+        raise waveforms.WaveformError(f"{folder}: no dwa_trace.txt, so the run did not use the trace image")
+    changes = edges.read_trace(trace.read_text())
     wave = waveforms.read_wrdata(folder / "digital.txt")
     end = wave["time"][-1] * 1e9
     crossings = [edge * 1e9 for edge in waveforms.rising_edges(wave["time"], wave["xdut.lclk"], vdd / 2)]
