@@ -177,447 +177,215 @@ set head_all = 1000
 set sat_all = 1
 
 * ----------------------------------------------------------------------------
-* end of P1, 404.5 ns
+* both phases, each frozen at its end
 * ----------------------------------------------------------------------------
-setplot $tranplot
-let k = 0
-foreach node xdut.sump xdut.sumn xdut.cmc xdut.topp xdut.topn xdut.xcmfb.rapt xdut.xcmfb.rapb xdut.xcmfb.rant xdut.xcmfb.ranb xdut.xcmfb.rbpt xdut.xcmfb.rbpb xdut.xcmfb.rbnt xdut.xcmfb.rbnb xadd.asp xadd.asn
-  meas tran hold find v($node) at=404.5n
-  alter vh$&k dc = $&hold
-  let k = k + 1
-end
-let qd0 = v(xdut.sump) - v(OUTP)
-meas tran qv0 find qd0 at=404.5n
-alter vq0 dc = $&qv0
-alter rq0 = 1e-3
-alter lq0 = 1e15
-let qd1 = v(xdut.sumn) - v(OUTN)
-meas tran qv1 find qd1 at=404.5n
-alter vq1 dc = $&qv1
-alter rq1 = 1e-3
-alter lq1 = 1e15
-let qd2 = v(xdut.cmc) - v(OUTP)
-meas tran qv2 find qd2 at=404.5n
-alter vq2 dc = $&qv2
-alter rq2 = 1e-3
-alter lq2 = 1e15
-let qd3 = v(xdut.cmc) - v(OUTN)
-meas tran qv3 find qd3 at=404.5n
-alter vq3 dc = $&qv3
-alter rq3 = 1e-3
-alter lq3 = 1e15
-alter vp1 dc = $&vddv
-alter vp1b dc = 0
-alter vp1e dc = $&vddv
-alter vp1eb dc = 0
-alter vp2 dc = 0
-alter vp2b dc = $&vddv
-alter vp2e dc = 0
-alter vp2eb dc = $&vddv
-alter vrst dc = $&vddv
+*                   P1          P2
+set phase_names = ( p1          p2 )
+set hold_times  = ( "404.5n"    "436.2n" )
+set p1_high     = ( 1           0 )
 
-* operating point
-op
-set opplot = $curplot
-let outcm = (v(OUTP) + v(OUTN)) / 2
-let incm = (v(xdut.sump) + v(xdut.sumn)) / 2
-let incm_target = v(VCMI) + 0.9 - 0.9
-let cm_err = abs(outcm - v(VCM))
-let in_err = abs(incm - incm_target)
-let head = abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat])
-let sat = 1
-if abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) lt abs(@m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) lt abs(@m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-set opbad = 0
-if cm_err gt 0.05 or in_err gt 0.05
-  set opbad = 1
-end
-if head lt $head_all
-  set head_all = $&head
-end
-if sat lt $sat_all
-  set sat_all = $&sat
-end
-echo "outcm_p1_v = $&outcm"
-echo "incm_p1_v = $&incm"
-echo "tail_headroom_p1_v = $&head"
-echo "saturated_p1 = $&sat"
+foreach phase 1 2
+  set label = $phase_names[$phase]
+  set at = $hold_times[$phase]
 
-* injection dmc
-alter iip ac = 1
-alter iin ac = 1
-alter iop ac = 0
-alter ion ac = 0
-alter ioc ac = 0
-alter icm ac = 0
-ac dec 40 100 1e10
-set dmc = $curplot
-let vc = v(xdut.sumn) - v(xdut.sump)
-let vo = v(OUTP) - v(OUTN)
-
-* injection dmo
-alter iip ac = 0
-alter iin ac = 0
-alter iop ac = 1
-alter ion ac = 1
-alter ioc ac = 0
-alter icm ac = 0
-ac dec 40 100 1e10
-set dmo = $curplot
-let vc = v(xdut.sumn) - v(xdut.sump)
-let vo = v(OUTP) - v(OUTN)
-
-* injection cmc
-alter iip ac = 0
-alter iin ac = 0
-alter iop ac = 0
-alter ion ac = 0
-alter ioc ac = 0
-alter icm ac = 1
-ac dec 40 100 1e10
-set cmc = $curplot
-let vc = v(xdut.cmc)
-let vo = v(OUTP) + v(OUTN)
-
-* injection cmo
-alter iip ac = 0
-alter iin ac = 0
-alter iop ac = 1
-alter ion ac = 0
-alter ioc ac = 1
-alter icm ac = 0
-ac dec 40 100 1e10
-set cmo = $curplot
-let vc = v(xdut.cmc)
-let vo = v(OUTP) + v(OUTN)
-
-* differential return ratio from the port impedances
-let zcc = {$dmc}.vc
-let zoc = {$dmc}.vo
-let zco = {$dmo}.vc
-let zoo = {$dmo}.vo
-let dd = (zco - zoc) / (zcc * zoo - zco * zoc)
-let tr = dd * zco / (1 - dd * zco)
-let tmag = mag(tr)
-let tph = 180 / pi * cph(tr)
-let gdc = db(tmag[0])
-let pm = 0
-let fx = 0
-let npt = length(tmag)
-let i = 0
-while i < npt - 1
-  let j = i + 1
-  if tmag[i] ge 1 and tmag[j] lt 1
-    let x = (tmag[i] - 1) / (tmag[i] - tmag[j])
-    let pm = 180 + tph[i] + x * (tph[j] - tph[i])
-    let fx = real(frequency[i]) + x * (real(frequency[j]) - real(frequency[i]))
-    let i = npt
+  * transient state onto the holds
+  setplot $tranplot
+  let k = 0
+  foreach node xdut.sump xdut.sumn xdut.cmc xdut.topp xdut.topn xdut.xcmfb.rapt xdut.xcmfb.rapb xdut.xcmfb.rant xdut.xcmfb.ranb xdut.xcmfb.rbpt xdut.xcmfb.rbpb xdut.xcmfb.rbnt xdut.xcmfb.rbnb xadd.asp xadd.asn
+    meas tran hold find v($node) at=$at
+    alter vh$&k dc = $&hold
+    let k = k + 1
   end
-  let i = i + 1
-end
-let dm_gain = gdc
-let dm_pm = pm
-let dm_fx = fx / 1e6
+  let qd0 = v(xdut.sump) - v(OUTP)
+  meas tran qv0 find qd0 at=$at
+  alter vq0 dc = $&qv0
+  alter rq0 = 1e-3
+  alter lq0 = 1e15
+  let qd1 = v(xdut.sumn) - v(OUTN)
+  meas tran qv1 find qd1 at=$at
+  alter vq1 dc = $&qv1
+  alter rq1 = 1e-3
+  alter lq1 = 1e15
+  let qd2 = v(xdut.cmc) - v(OUTP)
+  meas tran qv2 find qd2 at=$at
+  alter vq2 dc = $&qv2
+  alter rq2 = 1e-3
+  alter lq2 = 1e15
+  let qd3 = v(xdut.cmc) - v(OUTN)
+  meas tran qv3 find qd3 at=$at
+  alter vq3 dc = $&qv3
+  alter rq3 = 1e-3
+  alter lq3 = 1e15
 
-* common-mode return ratio from the port impedances
-let zcc = {$cmc}.vc
-let zoc = {$cmc}.vo
-let zco = {$cmo}.vc
-let zoo = {$cmo}.vo
-let dd = (zco - zoc) / (zcc * zoo - zco * zoc)
-let tr = dd * zco / (1 - dd * zco)
-let tmag = mag(tr)
-let tph = 180 / pi * cph(tr)
-let gdc = db(tmag[0])
-let pm = 0
-let fx = 0
-let npt = length(tmag)
-let i = 0
-while i < npt - 1
-  let j = i + 1
-  if tmag[i] ge 1 and tmag[j] lt 1
-    let x = (tmag[i] - 1) / (tmag[i] - tmag[j])
-    let pm = 180 + tph[i] + x * (tph[j] - tph[i])
-    let fx = real(frequency[i]) + x * (real(frequency[j]) - real(frequency[i]))
-    let i = npt
+  * static clocks of the phase
+  let high = $p1_high[$phase] * vddv
+  let low = vddv - high
+  alter vp1 dc = $&high
+  alter vp1b dc = $&low
+  alter vp1e dc = $&high
+  alter vp1eb dc = $&low
+  alter vp2 dc = $&low
+  alter vp2b dc = $&high
+  alter vp2e dc = $&low
+  alter vp2eb dc = $&high
+  alter vrst dc = $&vddv
+
+  * operating point
+  op
+  let outcm = (v(OUTP) + v(OUTN)) / 2
+  let incm = (v(xdut.sump) + v(xdut.sumn)) / 2
+  let incm_target = v(VCMI) + 0.9 - 0.9
+  let cm_err = abs(outcm - v(VCM))
+  let in_err = abs(incm - incm_target)
+  let head = abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat])
+  * Each device is read through let, because an if condition keeps the
+  * braces of {$device} and finds no device.
+  let sat = 1
+  foreach device xm0.msky130_fd_pr__pfet_01v8 xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__pfet_01v8 xm8.msky130_fd_pr__pfet_01v8 xm9.msky130_fd_pr__pfet_01v8 xm10.msky130_fd_pr__pfet_01v8
+    let drain = abs(@m.xdut.xota.{$device}[vds])
+    let knee = abs(@m.xdut.xota.{$device}[vdsat])
+    if drain lt knee
+      let sat = 0
+    end
   end
-  let i = i + 1
-end
-let cm_gain = gdc
-let cm_pm = pm
-let cm_fx = fx / 1e6
-
-* guard: a wrong operating point or a low DC loop gain reads as no margin
-if $opbad eq 1 or dm_gain lt dm_min_db
-  let dm_pm = 0
-end
-if $opbad eq 1 or cm_gain lt cm_min_db
-  let cm_pm = 0
-end
-echo "dm_loop_gain_p1_db = $&dm_gain"
-echo "cm_loop_gain_p1_db = $&cm_gain"
-echo "dm_crossover_p1_mhz = $&dm_fx"
-echo "cm_crossover_p1_mhz = $&cm_fx"
-echo "pm_p1_deg = $&dm_pm"
-echo "cm_pm_p1_deg = $&cm_pm"
-if dm_pm lt $pm_all
-  set pm_all = $&dm_pm
-end
-if cm_pm lt $cm_all
-  set cm_all = $&cm_pm
-end
-
-* ----------------------------------------------------------------------------
-* end of P2, 436.2 ns
-* ----------------------------------------------------------------------------
-setplot $tranplot
-let k = 0
-foreach node xdut.sump xdut.sumn xdut.cmc xdut.topp xdut.topn xdut.xcmfb.rapt xdut.xcmfb.rapb xdut.xcmfb.rant xdut.xcmfb.ranb xdut.xcmfb.rbpt xdut.xcmfb.rbpb xdut.xcmfb.rbnt xdut.xcmfb.rbnb xadd.asp xadd.asn
-  meas tran hold find v($node) at=436.2n
-  alter vh$&k dc = $&hold
-  let k = k + 1
-end
-let qd0 = v(xdut.sump) - v(OUTP)
-meas tran qv0 find qd0 at=436.2n
-alter vq0 dc = $&qv0
-alter rq0 = 1e-3
-alter lq0 = 1e15
-let qd1 = v(xdut.sumn) - v(OUTN)
-meas tran qv1 find qd1 at=436.2n
-alter vq1 dc = $&qv1
-alter rq1 = 1e-3
-alter lq1 = 1e15
-let qd2 = v(xdut.cmc) - v(OUTP)
-meas tran qv2 find qd2 at=436.2n
-alter vq2 dc = $&qv2
-alter rq2 = 1e-3
-alter lq2 = 1e15
-let qd3 = v(xdut.cmc) - v(OUTN)
-meas tran qv3 find qd3 at=436.2n
-alter vq3 dc = $&qv3
-alter rq3 = 1e-3
-alter lq3 = 1e15
-alter vp1 dc = 0
-alter vp1b dc = $&vddv
-alter vp1e dc = 0
-alter vp1eb dc = $&vddv
-alter vp2 dc = $&vddv
-alter vp2b dc = 0
-alter vp2e dc = $&vddv
-alter vp2eb dc = 0
-alter vrst dc = $&vddv
-
-* operating point
-op
-set opplot = $curplot
-let outcm = (v(OUTP) + v(OUTN)) / 2
-let incm = (v(xdut.sump) + v(xdut.sumn)) / 2
-let incm_target = v(VCMI) + 0.9 - 0.9
-let cm_err = abs(outcm - v(VCM))
-let in_err = abs(incm - incm_target)
-let head = abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat])
-let sat = 1
-if abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) lt abs(@m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) lt abs(@m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) lt abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-if abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vds]) lt abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8[vdsat])
-  let sat = 0
-end
-set opbad = 0
-if cm_err gt 0.05 or in_err gt 0.05
-  set opbad = 1
-end
-if head lt $head_all
-  set head_all = $&head
-end
-if sat lt $sat_all
-  set sat_all = $&sat
-end
-echo "outcm_p2_v = $&outcm"
-echo "incm_p2_v = $&incm"
-echo "tail_headroom_p2_v = $&head"
-echo "saturated_p2 = $&sat"
-
-* injection dmc
-alter iip ac = 1
-alter iin ac = 1
-alter iop ac = 0
-alter ion ac = 0
-alter ioc ac = 0
-alter icm ac = 0
-ac dec 40 100 1e10
-set dmc = $curplot
-let vc = v(xdut.sumn) - v(xdut.sump)
-let vo = v(OUTP) - v(OUTN)
-
-* injection dmo
-alter iip ac = 0
-alter iin ac = 0
-alter iop ac = 1
-alter ion ac = 1
-alter ioc ac = 0
-alter icm ac = 0
-ac dec 40 100 1e10
-set dmo = $curplot
-let vc = v(xdut.sumn) - v(xdut.sump)
-let vo = v(OUTP) - v(OUTN)
-
-* injection cmc
-alter iip ac = 0
-alter iin ac = 0
-alter iop ac = 0
-alter ion ac = 0
-alter ioc ac = 0
-alter icm ac = 1
-ac dec 40 100 1e10
-set cmc = $curplot
-let vc = v(xdut.cmc)
-let vo = v(OUTP) + v(OUTN)
-
-* injection cmo
-alter iip ac = 0
-alter iin ac = 0
-alter iop ac = 1
-alter ion ac = 0
-alter ioc ac = 1
-alter icm ac = 0
-ac dec 40 100 1e10
-set cmo = $curplot
-let vc = v(xdut.cmc)
-let vo = v(OUTP) + v(OUTN)
-
-* differential return ratio from the port impedances
-let zcc = {$dmc}.vc
-let zoc = {$dmc}.vo
-let zco = {$dmo}.vc
-let zoo = {$dmo}.vo
-let dd = (zco - zoc) / (zcc * zoo - zco * zoc)
-let tr = dd * zco / (1 - dd * zco)
-let tmag = mag(tr)
-let tph = 180 / pi * cph(tr)
-let gdc = db(tmag[0])
-let pm = 0
-let fx = 0
-let npt = length(tmag)
-let i = 0
-while i < npt - 1
-  let j = i + 1
-  if tmag[i] ge 1 and tmag[j] lt 1
-    let x = (tmag[i] - 1) / (tmag[i] - tmag[j])
-    let pm = 180 + tph[i] + x * (tph[j] - tph[i])
-    let fx = real(frequency[i]) + x * (real(frequency[j]) - real(frequency[i]))
-    let i = npt
+  set opbad = 0
+  if cm_err gt 0.05 or in_err gt 0.05
+    set opbad = 1
   end
-  let i = i + 1
-end
-let dm_gain = gdc
-let dm_pm = pm
-let dm_fx = fx / 1e6
-
-* common-mode return ratio from the port impedances
-let zcc = {$cmc}.vc
-let zoc = {$cmc}.vo
-let zco = {$cmo}.vc
-let zoo = {$cmo}.vo
-let dd = (zco - zoc) / (zcc * zoo - zco * zoc)
-let tr = dd * zco / (1 - dd * zco)
-let tmag = mag(tr)
-let tph = 180 / pi * cph(tr)
-let gdc = db(tmag[0])
-let pm = 0
-let fx = 0
-let npt = length(tmag)
-let i = 0
-while i < npt - 1
-  let j = i + 1
-  if tmag[i] ge 1 and tmag[j] lt 1
-    let x = (tmag[i] - 1) / (tmag[i] - tmag[j])
-    let pm = 180 + tph[i] + x * (tph[j] - tph[i])
-    let fx = real(frequency[i]) + x * (real(frequency[j]) - real(frequency[i]))
-    let i = npt
+  if head lt $head_all
+    set head_all = $&head
   end
-  let i = i + 1
-end
-let cm_gain = gdc
-let cm_pm = pm
-let cm_fx = fx / 1e6
+  if sat lt $sat_all
+    set sat_all = $&sat
+  end
+  echo "outcm_{$label}_v = $&outcm"
+  echo "incm_{$label}_v = $&incm"
+  echo "tail_headroom_{$label}_v = $&head"
+  echo "saturated_{$label} = $&sat"
 
-* guard: a wrong operating point or a low DC loop gain reads as no margin
-if $opbad eq 1 or dm_gain lt dm_min_db
-  let dm_pm = 0
-end
-if $opbad eq 1 or cm_gain lt cm_min_db
-  let cm_pm = 0
-end
-echo "dm_loop_gain_p2_db = $&dm_gain"
-echo "cm_loop_gain_p2_db = $&cm_gain"
-echo "dm_crossover_p2_mhz = $&dm_fx"
-echo "cm_crossover_p2_mhz = $&cm_fx"
-echo "pm_p2_deg = $&dm_pm"
-echo "cm_pm_p2_deg = $&cm_pm"
-if dm_pm lt $pm_all
-  set pm_all = $&dm_pm
-end
-if cm_pm lt $cm_all
-  set cm_all = $&cm_pm
+  * injection dmc
+  alter iip ac = 1
+  alter iin ac = 1
+  alter iop ac = 0
+  alter ion ac = 0
+  alter ioc ac = 0
+  alter icm ac = 0
+  ac dec 40 100 1e10
+  set dmc = $curplot
+  let vc = v(xdut.sumn) - v(xdut.sump)
+  let vo = v(OUTP) - v(OUTN)
+
+  * injection dmo
+  alter iip ac = 0
+  alter iin ac = 0
+  alter iop ac = 1
+  alter ion ac = 1
+  alter ioc ac = 0
+  alter icm ac = 0
+  ac dec 40 100 1e10
+  set dmo = $curplot
+  let vc = v(xdut.sumn) - v(xdut.sump)
+  let vo = v(OUTP) - v(OUTN)
+
+  * injection cmc
+  alter iip ac = 0
+  alter iin ac = 0
+  alter iop ac = 0
+  alter ion ac = 0
+  alter ioc ac = 0
+  alter icm ac = 1
+  ac dec 40 100 1e10
+  set cmc = $curplot
+  let vc = v(xdut.cmc)
+  let vo = v(OUTP) + v(OUTN)
+
+  * injection cmo
+  alter iip ac = 0
+  alter iin ac = 0
+  alter iop ac = 1
+  alter ion ac = 0
+  alter ioc ac = 1
+  alter icm ac = 0
+  ac dec 40 100 1e10
+  set cmo = $curplot
+  let vc = v(xdut.cmc)
+  let vo = v(OUTP) + v(OUTN)
+
+  * differential return ratio from the port impedances
+  let zcc = {$dmc}.vc
+  let zoc = {$dmc}.vo
+  let zco = {$dmo}.vc
+  let zoo = {$dmo}.vo
+  let dd = (zco - zoc) / (zcc * zoo - zco * zoc)
+  let tr = dd * zco / (1 - dd * zco)
+  let tmag = mag(tr)
+  let tph = 180 / pi * cph(tr)
+  let gdc = db(tmag[0])
+  let pm = 0
+  let fx = 0
+  let npt = length(tmag)
+  let i = 0
+  while i < npt - 1
+    let j = i + 1
+    if tmag[i] ge 1 and tmag[j] lt 1
+      let x = (tmag[i] - 1) / (tmag[i] - tmag[j])
+      let pm = 180 + tph[i] + x * (tph[j] - tph[i])
+      let fx = real(frequency[i]) + x * (real(frequency[j]) - real(frequency[i]))
+      let i = npt
+    end
+    let i = i + 1
+  end
+  let dm_gain = gdc
+  let dm_pm = pm
+  let dm_fx = fx / 1e6
+
+  * common-mode return ratio from the port impedances
+  let zcc = {$cmc}.vc
+  let zoc = {$cmc}.vo
+  let zco = {$cmo}.vc
+  let zoo = {$cmo}.vo
+  let dd = (zco - zoc) / (zcc * zoo - zco * zoc)
+  let tr = dd * zco / (1 - dd * zco)
+  let tmag = mag(tr)
+  let tph = 180 / pi * cph(tr)
+  let gdc = db(tmag[0])
+  let pm = 0
+  let fx = 0
+  let npt = length(tmag)
+  let i = 0
+  while i < npt - 1
+    let j = i + 1
+    if tmag[i] ge 1 and tmag[j] lt 1
+      let x = (tmag[i] - 1) / (tmag[i] - tmag[j])
+      let pm = 180 + tph[i] + x * (tph[j] - tph[i])
+      let fx = real(frequency[i]) + x * (real(frequency[j]) - real(frequency[i]))
+      let i = npt
+    end
+    let i = i + 1
+  end
+  let cm_gain = gdc
+  let cm_pm = pm
+  let cm_fx = fx / 1e6
+
+  * guard: a wrong operating point or a low DC loop gain reads as no margin
+  if $opbad eq 1 or dm_gain lt dm_min_db
+    let dm_pm = 0
+  end
+  if $opbad eq 1 or cm_gain lt cm_min_db
+    let cm_pm = 0
+  end
+  echo "dm_loop_gain_{$label}_db = $&dm_gain"
+  echo "cm_loop_gain_{$label}_db = $&cm_gain"
+  echo "dm_crossover_{$label}_mhz = $&dm_fx"
+  echo "cm_crossover_{$label}_mhz = $&cm_fx"
+  echo "pm_{$label}_deg = $&dm_pm"
+  echo "cm_pm_{$label}_deg = $&cm_pm"
+  if dm_pm lt $pm_all
+    set pm_all = $&dm_pm
+  end
+  if cm_pm lt $cm_all
+    set cm_all = $&cm_pm
+  end
 end
 
 echo "pm_deg = $pm_all"
