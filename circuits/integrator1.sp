@@ -24,11 +24,9 @@ Xdac  VDD VSS VINP VINN VREFP VREFN TOPP TOPN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 P1 P1B P2 P2B dac
 
 * top-plate switches
-XMtcpn    TOPP    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1  $ in series with the loop, 1 pF of units
-XMtcpp    TOPP    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtcpn    TOPP    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1  $ in series with the loop, 1 pF of units; one nfet, since it ties the top plates to VCMI
 XMtcnn    TOPN    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
-XMtcnp    TOPN    P1EB    VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
-XMtspn    TOPP    P2E     sump    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMtspn    TOPP    P2E     sump    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1  $ the summing node kicks up as the DAC switches, so it keeps its pfet
 XMtspp    TOPP    P2EB    sump    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
 XMtsnn    TOPN    P2E     sumn    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
 XMtsnp    TOPN    P2EB    sumn    VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
@@ -78,14 +76,10 @@ XMrsp     rst     RST_N   VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.3   L=0.1
 * makes the sinks diodes and leaves the outputs near VCM with the sense
 * capacitors almost at their final charge. A short across Ci1 would leave
 * the summing nodes at VCM, and outputs tied to the VCM tap would drag it.
-XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrspp    sump    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1  $ VCMI and CMC lie below 0.7 V, so reset needs no pfet
 XMrsnn    sumn    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrsnp    sumn    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 XMropn    OUTP    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMropp    OUTP    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 XMronn    OUTN    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMronp    OUTN    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 
 * ----------------------------------------------------------------------------
 * wire estimate

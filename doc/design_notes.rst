@@ -189,6 +189,21 @@ given.
     every decision that lies two codes or more from the sum at the strobe
     (decision_errors).
 
+5.8 The first trace of the logic's inputs lost lines.
+    The trace image printed each input change on stdout, where the Icarus
+    shim also prints its time-reversal messages. In whole runs at tt some
+    lines were cut into those messages, so three clock edges seemed never to
+    reach the logic. The image now writes its own file (dwa_trace.txt) and
+    flushes every line.
+
+5.9 Single nfets in the CMFB slowed integrator 1.
+    The CMFB's switches to VBN and CMC were drawn as single nfets, as those
+    nodes lie below 0.7 V. Integrator 1 then settled in 19.45 ns at ss_cold
+    and 0.8 V input common mode, 0.3 ns slower, so the CMFB keeps its
+    transmission gates. Single nfets stay where they tie a node to VCMI or
+    CMC only: integrator 1's P1 top-plate and reset switches, and
+    integrator 2's top-plate and reset switches.
+
 6. Noise
 --------
 

@@ -18,11 +18,14 @@ modulator-fs02: rtl
 # change that the logic received. The script holds the clock edges against
 # the LCLK crossings of the waveform and writes doc/records/dwa_trace.rst.
 
+TRACE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+TRACE_INPUTS  ?= 0
+
 .PHONY: dwa-trace
 
 dwa-trace: rtl build/rtl/dwa_trace.vvp
-	-DWA_IMAGE=build/rtl/dwa_trace.vvp signoff sim $(CONFIG) modulator --corner tt,ss_cold,ss_hot,ff_hot \
-	    --at dc_input=-0.5,0,0.5 --samples 0 -j 4 --out build/dwa-trace
+	-DWA_IMAGE=build/rtl/dwa_trace.vvp signoff sim $(CONFIG) modulator --corner $(TRACE_CORNERS) \
+	    --at dc_input=$(TRACE_INPUTS) --at vin_cm=0.9 --samples 0 -j 4 --out build/dwa-trace
 	$(PYTHON) scripts/dwa_trace.py build/dwa-trace
 
 # ----------------------------------------------------------------------------
@@ -38,8 +41,8 @@ SETUP_INPUTS  ?= 0
 .PHONY: modulator-setup
 
 modulator-setup: rtl
-	-signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) --samples 0 \
+	-signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) --at vin_cm=0.9 --samples 0 \
 	    -j 2 --out build/setup-deck
-	-MODULATOR_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) \
+	-MODULATOR_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) --at vin_cm=0.9 \
 	    --samples 0 -j 2 --out build/setup-reference
 	$(PYTHON) scripts/setup_compare.py build/setup-deck build/setup-reference

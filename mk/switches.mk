@@ -3,9 +3,10 @@
 # ============================================================================
 # A 1 uA test current enters the capacitor side of each gate while its source
 # side is swept over the range that the gate passes: 0.3 V to 1.5 V for the
-# input gate, and 0.1 V either side of VREFP and VREFN for the single-device
-# reference switches. The DAC gates are swept inside the DAC.
-# The top-plate gate is taken line by line from integrator1.sp, because a DC
+# input gate, 0.1 V either side of VREFP and VREFN for the single-device
+# reference switches, and 0.3 V to 0.7 V around VCMI for the top-plate nfet.
+# The DAC gates are swept inside the DAC.
+# The top-plate switch is taken line by line from integrator1.sp, because a DC
 # sweep of the whole integrator has floating nodes and barely converges.
 
 .PHONY: ron-sweep
@@ -76,7 +77,7 @@ let worst = vecmax(ron)
 echo "ron $(1) dac_vrefn $$&worst"
 alter vp1e dc = $(word 2,$(RON_$(1)))
 alter vp1eb dc = 0
-dc vs 0.3 1.5 0.01
+dc vs 0.3 0.7 0.01
 let ron = (v(tpt) - v(vs)) / 1u
 let worst = vecmax(ron)
 echo "ron $(1) top_plate $$&worst"
@@ -90,7 +91,7 @@ ron-sweep:
 	@{ echo '.subckt topgate VDD VSS TOPP VCMI P1E P1EB'; \
 	   grep -E '^XMtcp[np] ' circuits/integrator1.sp | sed 's/[$$].*//'; \
 	   echo '.ends topgate'; } > $(RON_DIR)/topgate.sp
-	@[ $$(grep -c '^XMtcp' $(RON_DIR)/topgate.sp) -eq 2 ] || { echo "top-plate gate not found in integrator1.sp"; exit 1; }
+	@[ $$(grep -c '^XMtcp' $(RON_DIR)/topgate.sp) -eq 1 ] || { echo "top-plate switch not found in integrator1.sp"; exit 1; }
 	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(RON_DIR)/.spiceinit
 	$(foreach c,$(RON_CORNERS),$(file >$(RON_DIR)/ron_$(c).sp,$(call RON_DECK,$(c))))
 	@for c in $(RON_CORNERS); do \

@@ -2,11 +2,11 @@
 # ============================================================================
 # dwa_trace.py    logic input edges against the analog clock
 # ============================================================================
-"""Reads the modulator runs of `make dwa-trace` and writes their record.
+"""Reads modulator runs made with the trace image and writes their record.
 
-    dwa_trace.py FOLDER [--record FILE]
+    dwa_trace.py FOLDER [FOLDER ...] [--record FILE]
 
-FOLDER is the signoff output folder of runs made with the trace image, which
+Each FOLDER is a signoff output folder of runs made with the trace image, which
 writes a 'dwa_input' line for every input change that the logic received into
 dwa_trace.txt in the run folder.
 """
@@ -40,10 +40,16 @@ def run_figures(folder):
     changes = edges.read_trace(trace.read_text())
     wave = waveforms.read_wrdata(folder / "digital.txt")
     end = wave["time"][-1] * 1e9
+    # Edges while RST_N holds the logic in reset move no register, so the
+    # check starts at its release.
+    release = waveforms.rising_edges(wave["time"], wave["rst_n"], vdd / 2)
+    if not release:
+        raise waveforms.WaveformError(f"{folder}: RST_N never rises")
+    start = release[0] * 1e9
     crossings = [edge * 1e9 for edge in waveforms.rising_edges(wave["time"], wave["xdut.lclk"], vdd / 2)]
-    crossings = [time for time in crossings if time + BRIDGE_DELAY_NS + WINDOW_NS < end]
-    report = edges.match(crossings, edges.clock_edges(changes), BRIDGE_DELAY_NS, WINDOW_NS,
-                         edges.data_changes(changes))
+    crossings = [time for time in crossings if start < time and time + BRIDGE_DELAY_NS + WINDOW_NS < end]
+    received = [time for time in edges.clock_edges(changes) if time > start + BRIDGE_DELAY_NS]
+    report = edges.match(crossings, received, BRIDGE_DELAY_NS, WINDOW_NS, edges.data_changes(changes))
 
     bench = (folder / "command.log").read_text(errors="replace") if (folder / "command.log").is_file() else ""
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", bench))
@@ -63,13 +69,14 @@ def run_figures(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=Path)
+    parser.add_argument("folders", type=Path, nargs="+")
     parser.add_argument("--record", type=Path, default=RECORD)
     arguments = parser.parse_args()
 
-    runs = sorted(path.parent for path in arguments.folder.glob("spec/modulator/*/command.log.cmd"))
+    runs = sorted(path.parent for folder in arguments.folders
+                  for path in folder.glob("spec/modulator/*/command.log.cmd"))
     if not runs:
-        print(f"no modulator runs under {arguments.folder}", file=sys.stderr)
+        print(f"no modulator runs under {' '.join(map(str, arguments.folders))}", file=sys.stderr)
         return 1
     rows, failed = [], []
     for folder in runs:
@@ -95,18 +102,18 @@ def main():
     table.append(rule)
 
     text = [
-        ".. Written by scripts/dwa_trace.py from the runs of `make dwa-trace`.",
+        f".. Written by scripts/dwa_trace.py from the modulator runs under {', '.join(map(str, arguments.folders))}.",
         "",
         "Input edges of the DWA logic",
         "============================",
         "",
         "Each run below is a whole-modulator run (schematic) with the logic image",
-        "that prints every input change it receives. Every LCLK rising crossing of",
-        f"the waveform must reach the logic as exactly one clock edge within",
-        f"{WINDOW_NS:g} ns of the crossing plus the {BRIDGE_DELAY_NS:g} ns bridge delay. Setup and",
-        "hold are the smallest gaps, in ns, between a received clock edge and the",
-        "thermometer changes before and after it. Offset is the largest distance",
-        "of a received edge from its expected time, in ns.",
+        "that writes every input change it receives. After RST_N rises, every",
+        "LCLK rising crossing of the waveform must reach the logic as exactly one",
+        f"clock edge within {WINDOW_NS:g} ns of the crossing plus the {BRIDGE_DELAY_NS:g} ns bridge delay.",
+        "Setup and hold are the smallest gaps, in ns, between a received clock",
+        "edge and the thermometer changes before and after it. Offset is the",
+        "largest distance of a received edge from its expected time, in ns.",
         "",
         *table,
         "",

@@ -6,9 +6,10 @@
 
     setup_compare.py CANDIDATE REFERENCE [--record FILE]
 
-Each folder is the signoff output folder of modulator runs at the same
-points, CANDIDATE with the deck's own set-up and REFERENCE with
-MODULATOR_REFERENCE=1 (trtol 1 and no device bypass).
+Each folder is a signoff output folder of modulator runs, CANDIDATE with the
+deck's own set-up (a sign-off run's folder will do) and REFERENCE with
+MODULATOR_REFERENCE=1 (trtol 1 and no device bypass). Points that only one
+folder holds are listed as missing.
 """
 
 import argparse
@@ -31,7 +32,9 @@ def figures(folder):
         missing = [name for name in FIGURES if name not in printed]
         if missing:
             raise ValueError(f"{log.parent.name}: the run printed no {', '.join(missing)}")
-        found[log.parent.name] = {name: float(printed[name]) for name in FIGURES}
+        # A run named with the default input common mode is the same point.
+        point = re.sub(r"_vin_cm_0\.9$", "", log.parent.name)
+        found[point] = {name: float(printed[name]) for name in FIGURES}
     return found
 
 
@@ -74,7 +77,7 @@ def main():
 
     table = [rule, line(header), rule, *(line(row) for row in rows), rule]
     text = [
-        ".. Written by scripts/setup_compare.py from the runs of `make modulator-setup`.",
+        f".. Written by scripts/setup_compare.py from the modulator runs under {arguments.candidate} and {arguments.reference}.",
         "",
         "Modulator set-up against ngspice's own choice",
         "=============================================",
@@ -82,8 +85,9 @@ def main():
         "Each point below was run twice as a whole schematic run: with the deck's",
         "own set-up (deck) and with ngspice's own choice for a circuit with XSPICE",
         "devices, trtol 1 and no device bypass (reference). The deck's set-up",
-        f"stands at a point where it makes no decision error and its mean lies",
-        f"within {MEAN_LIMIT} % FS of the reference's. The mean gap is in % FS.",
+        "stands at a point where it makes no decision error and its mean lies",
+        f"within {MEAN_LIMIT} % FS of the reference's, and nowhere that has no",
+        "reference run. The mean gap is in % FS.",
         "",
         *table,
         "",

@@ -88,23 +88,67 @@ ladder, which also carries the VCMI tap's switched load.
 3. Simulation time
 ------------------
 
-A whole-circuit run takes 14 to 19 CPU minutes on this machine, against the
-3 CPU minutes of the plan's CI budget. The following was tried, with the time
-of one clock period at tt measured on short runs:
+3.1 Set-up of the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The KLU solver in place of the sparse solver that ngspice chose, 20 % less.
-- ``set xtrtol=7``: ngspice cuts the truncation tolerance from 7 to 1 when
-  XSPICE devices are present. Restoring it halved the time.
-- A maximum time step of 5 ns in place of the 0.5 ns output step, 25 % less.
-- One strobe buffer shared by the seven latches and a latch of 21 devices in
-  place of 35, 41 % less time per Newton iteration of the flash check bench.
-- A looser relative tolerance (3e-3) and a larger trtol (20 and 40) changed
-  nothing, because the time steps are set by the clock and latch edges, with
-  about 250 accepted points in each period, most of them within 1 ns of an
-  edge.
+The first cut ran with ``xtrtol=7`` and made wrong decisions (design notes,
+5.6). The set-ups below were tried on short runs of 38 periods (16 settling,
+22 counted) at tt, +0.5 FS and at ff_hot, 0 FS, as plain ngspice runs of the
+deck with the corner's models, schematic netlists of commit cac3687. Several
+ran at once on the 8 cores, so cpu_s depends on the load of the moment;
+accepted points, rejected points and Newton iterations do not. The codes are
+compared with those of ngspice's own choice for a circuit with XSPICE
+devices (``xtrtol=1``, no bypass).
 
-The remaining cost is 576 MOSFETs of the kit's BSIM4 models, each with
-body-resistance nodes, at about 5 ms per Newton iteration. The full CI run
-takes about 90 minutes on 8 cores instead of the 30 minutes aimed at, almost
-all of it in the 29 whole-circuit runs. The CI run of commit 7e703bc took 91
-minutes, of which the spec check took 85 and the two planted faults 3.
+The table lists the short runs.
+
+====================================== ======= ======== ======== ========== ===================================
+Set-up                                 cpu_s   accepted rejected iterations codes
+====================================== ======= ======== ======== ========== ===================================
+tt, xtrtol 7 (first cut)               174     4876     1290     28537      5 3 7 7 4 at periods 12 to 16
+tt, xtrtol 1 (ngspice's own choice)    358     10883    4176     57838      reference
+tt, xtrtol 3                           233     6901     2347     40149      same as the reference
+tt, xtrtol 3, device bypass            200     6948     2351     40250      counted periods as the reference
+tt, xtrtol 3, bypass, 0.5 ns SEL edges 159     6919     2348     39652      two counted periods differ
+tt, xtrtol 3, bypass, itl4 20          167     6948     2351     40250      as xtrtol 3 with bypass
+tt, xtrtol 7, chgtol 1e-15             232     7418     2366     39964      wrong from period 25
+tt, xtrtol 7, chgtol 1e-16             320     10792    3712     53159      wrong at periods 18 to 21
+tt, xtrtol 7, gear                     254     7303     2419     43929      4 7 at periods 10 and 11
+tt, no logic, trtol 7                  145     4102     1121     24435      (cost of the events only)
+ff_hot, xtrtol 7                       194     4867     1221     32705      1 6 at periods 12 and 13, 0 7
+ff_hot, xtrtol 1                       342     10876    3885     58902      reference
+ff_hot, xtrtol 3                       259     7102     2339     45779      same as the reference
+====================================== ======= ======== ======== ========== ===================================
+
+The deck now runs with ``xtrtol=3`` and device bypass. The run without the
+logic replaced SEL by the thermometer code, so it shows that the
+co-simulation events cost about a sixth of the time points.
+
+3.2 Device changes
+~~~~~~~~~~~~~~~~~~
+
+Switches that pass a voltage near one rail were drawn as one device: the
+DAC's reference switches (one pfet to VREFP, one nfet to VREFN, 28 devices
+fewer) and integrator 2's top-plate and reset switches at VCMI and CMC (8
+fewer). Their on-resistance at the voltages they pass is in the Ron record.
+
+3.3 Whole runs
+~~~~~~~~~~~~~~
+
+Whole runs at tt with the trace image of the logic (schematic, commit
+8d34879, three runs at once on a loaded machine) gave the following.
+
+========= ===== =========== ======== ========== ========= =============== ==============
+Input     cpu_s time_points rejected iterations reversals decision_errors mean_error_pct
+========= ===== =========== ======== ========== ========= =============== ==============
+-0.5 FS   1302  49032       17395    287250     415       36              0.1116
+0 FS      1294  48451       17144    281012     352       0               0.0000
++0.5 FS   1360  49878       18033    294809     309       36              0.1116
+========= ===== =========== ======== ========== ========= =============== ==============
+
+The first cut took 852 s to 870 s at tt in its CI run, with the set-up that
+flips the latches. The right set-up costs about 1.4 times the iterations,
+and device bypass and fewer devices win back less than a fifth of that, so
+a tt run takes about 1300 s against the 600 s aimed at. The decision errors
+at +/-0.5 FS are not flips. They come from the flash itself (design notes,
+5.7).
