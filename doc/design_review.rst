@@ -11,8 +11,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only
 the requirements and the plan. Each finding below was shown with a concrete
 failing case, and the plan was fixed before design started. A second reading
-of the plan added findings R2-1 and R2-2. The last column says whether the
-covering test or run has been run on the current design, and what it gave.
+of the plan added findings R2-1 and R2-2, and a review of the first landing
+(netlists, waveforms and code sequences of whole runs, a profile of the
+simulator) added R3-1 to R3-5. The last column says whether the covering test
+or run has been run on the current design, and what it gave.
 
 The table lists every finding with its coverage.
 
@@ -114,7 +116,7 @@ The table lists every finding with its coverage.
        output, reset of the latches and the logic with RST_N.
      - The modulator bench counts dwa_errors and dwa_unknowns in every
        period, with the flash latches started at mid-rail.
-     - run in CI: tail headroom 0.36 V or more (integrator 2 at ss_cold; 0.41 V for integrator 1 at ss_cold and 0.8 V), every device saturated, at every corner and at input common modes of 0.8 V to 1.0 V for integrator 10
+     - run: dwa_errors and dwa_unknowns read 0 in whole runs at tt, ss_cold and ff_hot, and the trace of the logic's inputs (doc/records/dwa_trace.rst) shows one clock edge for every LCLK crossing after reset at ss_cold and ff_hot; the rows dwa_in_circuit and dwa_in_circuit_mismatch hold it at every corner and sample in CI
    * - R2-1
      - The flash gives D[0:6] and the logic takes thermo[6:0]. Connected by
        position the ones start at the wrong end, a unit is used twice and
@@ -137,3 +139,55 @@ The table lists every finding with its coverage.
      - Project rows on settling, phase margin and DC mean at vin_cm = 0.8 V
        and 1.0 V.
      - fixed and run in CI: the loop bench leaves ten periods for the summing nodes to settle; rows at 0.8 V and 1.0 V
+   * - R3-1
+     - Whole runs gave bursts of wrong codes (5 2 7 7 6 at tt, jumps between
+       0 and 7 at ff_hot) while the 256-code mean read 0.22 % FS. The latches
+       settled on states their inputs never called for inside long time
+       steps.
+     - high
+     - ``xtrtol=3`` in place of 7, so the strobe edges are crossed in steps of
+       at most 28 ps rising and 149 ps falling (design notes, 5.6). The bench
+       counts decision_errors against the sum at every strobe.
+     - decision_errors in the modulator bench, the project rows
+       decisions_in_circuit and decisions_in_circuit_mismatch, pytest cases
+       with a planted wrong decision and a one-code miss near a threshold.
+     - run: no flip in whole runs at tt, ss_cold and ff_hot (0 FS); 38-period
+       runs at tt and ff_hot give exactly the codes of ``xtrtol=1``. At
+       +/-0.5 FS the flash still decides two codes off the sum (design notes,
+       5.7), so the rows stand on the list of open items
+   * - R3-2
+     - A whole run cost 14 to 19 CPU minutes with the flipping set-up and CI
+       took 91 of its 120 minutes.
+     - high
+     - Device bypass, single-device switches where one device passes the
+       voltage, ``.ci/run`` prints the CPU and wall time of each sign-off run.
+     - cpu_s, time_points, rejected_points and iterations of every modulator
+       run; doc/records/modulator.rst, Section 3.
+     - run, not met: a tt run takes about 1300 s with the right set-up
+       against the 600 s aimed at (doc/records/modulator.rst)
+   * - R3-3
+     - dwa_in_circuit covered tt and ss_cold only, and the check counted a
+       pointer slip at ff_hot and in a mismatch sample.
+     - medium
+     - The row at every corner and sample, and a diagnostic run that traces
+       every input edge the logic receives against the LCLK crossings.
+     - dwa_in_circuit and dwa_in_circuit_mismatch; ``make dwa-trace``
+       (doc/records/dwa_trace.rst).
+     - run: with ``xtrtol=3`` the whole runs at ff_hot and ss_cold (0 FS)
+       read 0 DWA errors, and every crossing after reset reached the logic
+       as one edge with 30 ns of setup and hold
+   * - R3-4
+     - Integrator 1 settled in 19.0 ns at ss_cold on the schematic against
+       20 ns, before any layout capacitance.
+     - medium
+     - 16 ns or less on the schematic at every corner and input common mode,
+       within 2.5 mW for the whole modulator at tt.
+     - settling and settling_input_cm.
+     - see the closing figures in README.md, Section 2
+   * - R3-5
+     - The loop benches probe devices by name, which an extracted netlist
+       does not have.
+     - medium
+     - Figures from nets once integrator 1 is extracted.
+     - The loop rows on the extracted integrator.
+     - open: integrator 1 is not drawn yet
