@@ -189,6 +189,21 @@ given.
     every decision that lies two codes or more from the sum at the strobe
     (decision_errors).
 
+5.7 The flash decided two codes off the sum at +/-0.5 FS.
+    With the flips gone, whole runs at tt still counted 36 decision errors
+    at -0.5 FS and at +0.5 FS (none at 0 FS). A 12-period run at -0.5 FS
+    with every time point kept showed two causes. The latch clock pulls the
+    floating sum nodes' common mode down by about 200 mV and the reference
+    gates only by about 120 mV, so the reference pairs run with more
+    overdrive than the signal pairs and the outer thresholds act about 1.3
+    times too wide (D0 said 1 for a sum of -125 mV against its -115 mV tap).
+    Latches whose effective overdrive is small then decide slowly, and P2
+    resets the sum to VCM about 0.3 ns after the latch clock rises at tt,
+    so they finish on the reset sum. D1 said 1 for a sum of -125 mV against
+    its -77 mV tap that way. The adder's bottom plates are also released by
+    P1 some 0.1 ns before the latch clock, which moves the sum by up to 40 %
+    for a moment before the kickback brings it back.
+
 5.8 The first trace of the logic's inputs lost lines.
     The trace image printed each input change on stdout, where the Icarus
     shim also prints its time-reversal messages. In whole runs at tt some
