@@ -78,14 +78,17 @@ XMrsp     rst     RST_N   VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.3   L=0.1
 * makes the sinks diodes and leaves the outputs near VCM with the sense
 * capacitors almost at their final charge. A short across Ci1 would leave
 * the summing nodes at VCM, and outputs tied to the VCM tap would drag it.
-XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrspp    sump    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMrsnn    sumn    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMrsnp    sumn    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMropn    OUTP    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMropp    OUTP    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-XMronn    OUTN    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-XMronp    OUTN    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+* Wide switches, because the OTA's gain into the output switches multiplies
+* Ci1 and slows the decay of every DAC kick during reset. At 2 um they left
+* 66 mV of differential output at release at ss_hot.
+XMrspn    sump    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=4     L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMrspp    sump    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=8     L=0.35 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 mult=1
+XMrsnn    sumn    rst     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=4     L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+XMrsnp    sumn    RST_N   VCMI    VDD  sky130_fd_pr__pfet_01v8_lvt W=8     L=0.35 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 mult=1
+XMropn    OUTP    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=8     L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 mult=1
+XMropp    OUTP    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
+XMronn    OUTN    rst     CMC     VSS  sky130_fd_pr__nfet_01v8_lvt W=8     L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 mult=1
+XMronp    OUTN    RST_N   CMC     VDD  sky130_fd_pr__pfet_01v8_lvt W=16    L=0.35 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1
 
 * ----------------------------------------------------------------------------
 * wire estimate
