@@ -78,6 +78,32 @@ given.
     The integrator has floating nodes in a DC sweep. The top-plate gate is
     now swept from its own lines taken out of integrator1.sp.
 
+3.9 Settling took 19.1 ns at ss_cold.
+    In integrator1_step at ss_cold and 0.8 V input common mode the full-scale
+    DAC step kicked the outputs about 1.3 V differential the wrong way
+    through Ci1, and slewing back at the 320 uA tail's rate took 7.5 ns. The
+    tail now carries 560 uA and the nMOS cascodes are 41.2 um wide, which
+    gives 13.5 ns at worst over every corner and input common mode.
+
+3.10 A 560 uA tail took the common-mode loop gain below its 20 dB guard.
+    In integrator1_loop at ff_hot and 0.8 V the hold phase read 18.5 dB, so
+    cm_pm_deg read 0. In the hold phase Ci1 carries the output common mode
+    onto the input pair's gates, and the output conductance of a single
+    L = 0.5 um tail turned it into common-mode current, while the wider
+    sinks load CMC more. The tail is now a stack of three L = 0.5 um
+    segments (8 dB more) and the wider nMOS cascodes add about 1.5 dB. The
+    worst figure is 28.0 dB.
+
+3.11 A pMOS cascode left saturation in the loop bench's P2 point at ss_hot.
+    integrator1_loop at ss_hot read saturated = 0 at all three input common
+    modes. The clocked DAC keeps kicking the summing nodes during reset, and
+    the OTA's gain into the 2 um output reset switches multiplies Ci1, which
+    slows the decay of each kick. With the higher gm 66 mV of differential
+    output was left at reset release, which lifted OUTP to 1.164 V, above
+    the cascode's limit of about 1.15 V. The reset switches are now 4/8 um
+    (summing nodes) and 8/16 um (outputs), and the residual is 1.2 mV or
+    less.
+
 4. Quantizer and adder
 ----------------------
 
@@ -216,8 +242,9 @@ given.
     nodes lie below 0.7 V. Integrator 1 then settled in 19.45 ns at ss_cold
     and 0.8 V input common mode, 0.3 ns slower, so the CMFB keeps its
     transmission gates. Single nfets stay where they tie a node to VCMI or
-    CMC only: integrator 1's P1 top-plate and reset switches, and
-    integrator 2's top-plate and reset switches.
+    CMC only: integrator 1's P1 top-plate switches, and integrator 2's
+    top-plate and reset switches. Integrator 1's reset switches keep their
+    pfets, because its outputs can sit above 1.1 V while reset (3.11).
 
 6. Noise
 --------
