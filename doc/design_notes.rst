@@ -272,3 +272,26 @@ given.
     15 mV to 26 mV. The sinks were widened so that they balance 13 mV below
     VBN at tt, which centres the output common mode between ss_cold and
     ff_hot.
+
+7. Benches and crossed corners
+------------------------------
+
+7.1 The rewritten loop benches' saturation check read no device.
+    In the first run of the loop benches with one loop over both phases,
+    ngspice kept the braces of ``{$device}`` inside an ``if`` condition,
+    reported no such device, and left ``saturated`` at 1. Each device's Vds
+    and Vdsat are now read through ``let`` before the ``if``.
+
+7.2 OTA1's pMOS cascode left saturation at ff, 1.7 V, 85 C, low passives.
+    In integrator1_loop at the crossed corner ff_hot_1v7 (first-cut OTA1),
+    XM7 had 0.266 V of Vds against 0.314 V of Vdsat in P2 at +0.5 V output,
+    the P2 loop gain fell to 35.4 dB and the step to 495.6 mV. Low
+    resistance raises the bias current and heat raises Vdsat, which leaves
+    too little room at 1.7 V. The margins still met their rows, and the
+    crossed configuration now holds them at that corner.
+
+7.3 The flash thresholds spread most at sf_cold.
+    The flash threshold check at the crossed corner sf_cold gave 1.09 to
+    1.37 times the ideal thresholds, with D6 at +1.12 V, wider than at any
+    locked corner. No fix yet, and it stands on the list of open items.
+
