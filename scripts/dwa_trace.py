@@ -71,6 +71,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folders", type=Path, nargs="+")
     parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--commit", default="", help="commit of the runs, for the record")
     arguments = parser.parse_args()
 
     runs = sorted(path.parent for folder in arguments.folders
@@ -102,7 +103,7 @@ def main():
     table.append(rule)
 
     text = [
-        f".. Written by scripts/dwa_trace.py from the modulator runs under {', '.join(map(str, arguments.folders))}.",
+        f".. Written by scripts/dwa_trace.py from the modulator runs under {', '.join(map(str, arguments.folders))}{f' (commit {arguments.commit})' if arguments.commit else ''}.",
         "",
         "Input edges of the DWA logic",
         "============================",

@@ -43,6 +43,7 @@ def main():
     parser.add_argument("candidate", type=Path)
     parser.add_argument("reference", type=Path)
     parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--commit", default="", help="commit of the runs, for the record")
     arguments = parser.parse_args()
 
     try:
@@ -77,7 +78,7 @@ def main():
 
     table = [rule, line(header), rule, *(line(row) for row in rows), rule]
     text = [
-        f".. Written by scripts/setup_compare.py from the modulator runs under {arguments.candidate} and {arguments.reference}.",
+        f".. Written by scripts/setup_compare.py from the modulator runs under {arguments.candidate} and {arguments.reference}{f' (commit {arguments.commit})' if arguments.commit else ''}.",
         "",
         "Modulator set-up against ngspice's own choice",
         "=============================================",

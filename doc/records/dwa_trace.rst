@@ -1,4 +1,4 @@
-.. Written by scripts/dwa_trace.py from the modulator runs under build/run-corners-x3.
+.. Written by scripts/dwa_trace.py from the modulator runs under build/run-corners-x3 (commit 46dad56).
 
 Input edges of the DWA logic
 ============================
