@@ -102,12 +102,17 @@ Two commands do all the set-up on a fresh machine with ngspice, Icarus,
 Yosys, the SKY130 kit and signoff installed:
 
     make modulator-tt       # the whole modulator at typical, three DC inputs
-    make check              # pytest, then signoff run on signoff/macrosigma.toml
+    make check              # pytest, then signoff run on every configuration in signoff/
 
-`make check` is the command that CI runs (.ci/run). Recorded runs that are
-too long for CI are make targets: `make ron-sweep`, `make flash-mismatch`,
-`make flash-corners`, `make clockgen-check` and `make modulator-fs02`. Their
-results are in doc/records/.
+`make check` is the command that CI runs (.ci/run). It runs
+signoff/macrosigma.toml (the locked rows and the project's own) and
+signoff/crossed.toml (the short block benches at five crossed corners), and
+prints the wall and CPU time of each. Recorded runs that are too long for CI
+are make targets: `make ron-sweep`, `make flash-mismatch`, `make
+flash-corners`, `make clockgen-check`, `make modulator-fs02`, `make
+dwa-trace` (every input edge that the logic receives, against the LCLK
+crossings) and `make modulator-setup` (whole runs with the deck's set-up and
+with ngspice's own). Their results are in doc/records/.
 
 ## 4. Layout of the repository
 
@@ -116,7 +121,7 @@ results are in doc/records/.
 | circuits/ | SPICE subcircuits, one block a file |
 | rtl/ | DWA logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the scripts of the command benches |
-| macrosigma/ | measurement code of the benches (code mean, DWA check, power, noise estimate) |
+| macrosigma/ | measurement code of the benches (code mean, decisions, DWA check, logic edges, power, noise estimate) |
 | signoff/ | configuration, locked limits and the list of open items |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 | doc/ | design review, design notes and records of recorded runs |
