@@ -152,3 +152,11 @@ and device bypass and fewer devices win back less than a fifth of that, so
 a tt run takes about 1300 s against the 600 s aimed at. The decision errors
 at +/-0.5 FS are not flips. They come from the flash itself (design notes,
 5.7).
+
+In the CI run of commit 62a2d12 (clean clone, 8 cores, merged OTA1 with a
+560 uA tail) the whole runs took 1084 s to 1382 s each, tt 1139 s to 1147 s.
+Every run read dwa_errors = 0 and no code sequence read there held a jump of
+three codes or more. decision_errors read 0 at 0 FS at every corner and in
+every sample, and 2 to 203 periods at +/-0.5 FS, worst at ss_cold (200) and
+in mismatch sample 4 (203).
+

@@ -53,43 +53,52 @@ The table lists them.
 ## 2. Results
 
 Every figure below comes from the schematic netlists (no layout is extracted
-yet) in the CI run of commit 7e703bc on this machine (`signoff run
-signoff/macrosigma.toml`, 8 cores), except where a row names another run.
+yet). The runs are named in the last columns: "CI" is the clean-clone run of
+`.ci/run` on commit 62a2d12 (`make check`, 8 cores), "OTA1 runs" are the
+`signoff sim` runs of integrator 1's benches at every locked corner and at
+0.8, 0.9 and 1.0 V input common mode on the merged OTA1 (commits c9e15e6 and
+9f087a1), and "crossed" is the run of signoff/crossed.toml in the same CI.
 Worst means the worst value over the corners and points that the row names.
 
-| Row | Limit | Worst | Where | Source | Status |
+The specification's rows stand as follows.
+
+| Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.22 % FS | tt, -0.5 and +0.5 FS | schematic, CI | met |
-| dc_mean: every corner | 1 % FS | 0.22 % FS | tt and ff_hot | schematic, CI | met |
-| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.78 % FS | sample 4, -0.5 FS | schematic, CI | met |
-| power at tt, 1.8 V, 27 C | 4 mW | 1.79 mW | tt, 0 FS | schematic, CI | met |
-| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 30.9 uVrms | ff_hot | schematic, CI | met (stretch 35 met) |
-| settling of integrator 1 to 0.1 % | 20 ns | 19.0 ns | ss_cold | schematic, CI | met (layout row open) |
-| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 88.2 / 87.1 deg | ff_hot / ss_cold | schematic, CI | met |
-| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.0 / 85.3 deg | ff_hot | schematic, CI | met |
-| startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | schematic, CI | met |
+| dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.11 % FS | tt, -0.5 FS | CI | met |
+| dc_mean: every corner | 1 % FS | 0.11 % FS | several points | CI | met |
+| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.22 % FS | samples 3 to 5, 0 FS | CI | met |
+| power at tt, 1.8 V, 27 C | 4 mW | 2.22 mW | tt, 0 FS | CI | met |
+| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 29.3 uVrms | ff_hot, 1.0 V | OTA1 runs | met (stretch 35 met) |
+| settling of integrator 1 to 0.1 % | 20 ns | 13.5 ns | ss_cold, 1.0 V | OTA1 runs | met (layout row open) |
+| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold, 0.8 V / ss_cold, 1.0 V | OTA1 runs | met |
+| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | signoff sim, commit 8d34879 | met |
+| startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | CI of the first landing (bias unchanged) | met |
 | sndr: model, worst of 20 seeds | 78 dB | | | model not built | open |
 | model_agreement | 0.5 % FS | | | model not built | open |
 | dwa_bench, dwa_reset, dwa_slack_slow, dwa_slack_fast, dwa_route | | | | not built | open |
 
-The project's own rows hold the following, in the same run.
+The project's own rows hold the following.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| dwa_in_circuit: periods with a wrong DWA selection, tt and ss_cold | 0 | 0 | every point | met |
-| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 19.1 ns | ss_cold, 0.8 V | met |
-| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 88.2 / 86.9 deg | ff_hot / ss_cold | met |
-| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 1.0 V | met |
-| clock_nonoverlap_12 / clock_nonoverlap_21 | 0.5 ns | 0.76 / 0.78 ns | ff_hot | met |
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 200 | ss_cold, -0.5 FS | CI | not met, open (0 at 0 FS at every corner) |
+| decisions_in_circuit_mismatch | 0 | 203 | sample 4, -0.5 FS | CI | not met, open (0 at 0 FS in every sample) |
+| dwa_in_circuit: periods with a wrong DWA selection, every corner | 0 | 0 | every point | CI | met |
+| dwa_in_circuit_mismatch | 0 | 0 | every point | CI | met |
+| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.5 ns | ss_cold, 1.0 V | OTA1 runs | met |
+| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | OTA1 runs | met |
+| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | see the CI log | ss_cold | CI | INPUTCM_STATUS |
+| clock_nonoverlap_12 / clock_nonoverlap_21 | 0.5 ns | 0.76 / 0.78 ns | ff_hot | CI of the first landing (clock generator unchanged) | met |
+| crossed corners: settling, margins, start-up, non-overlap, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 0.74 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
 
-A whole-circuit run of 272 periods takes 14 to 19 CPU minutes (cpu_s, printed
-by every modulator run), against the 3 CPU minutes of the plan's budget, and
-the CI run took 91 minutes on 8 cores. doc/records/modulator.rst says what
-was tried, and holds the recorded runs at +/-0.2 FS. The ladder draws 16 uA
-to 22 uA and the references at the pins lie 0.5 mV to 0.6 mV below the
-source difference of 1.0 V. Outside the points of dwa_in_circuit, the DWA
-check counts one pointer slip at ff_hot and one in a mismatch sample at tt,
-which is open (doc/design_notes.rst).
+A whole-circuit run of 272 periods takes 1084 to 1382 CPU seconds with the
+set-up that makes no wrong decision (cpu_s, printed by every modulator run),
+against 600 s aimed at and the 3 CPU minutes of the plan's first budget.
+doc/records/modulator.rst says what was tried and why the latches flipped
+with the first set-up. The decision errors at +/-0.5 FS are the flash's own
+(design notes, 5.7): its outer thresholds act wider than ideal in the whole
+circuit, so the loop's codes stay right on average (every mean error is
+within 0.12 % FS) while single decisions lie two codes from the sum.
 
 ## 3. Getting started
 
