@@ -155,8 +155,12 @@ at +/-0.5 FS are not flips. They come from the flash itself (design notes,
 
 In the CI run of commit 62a2d12 (clean clone, 8 cores, merged OTA1 with a
 560 uA tail) the whole runs took 1084 s to 1382 s each, tt 1139 s to 1147 s.
-Every run read dwa_errors = 0 and no code sequence read there held a jump of
-three codes or more. decision_errors read 0 at 0 FS at every corner and in
-every sample, and 2 to 203 periods at +/-0.5 FS, worst at ss_cold (200) and
-in mismatch sample 4 (203).
+Every run read dwa_errors = 0. decision_errors read 0 at 0 FS at every
+corner and in every sample, and 2 to 203 periods at +/-0.5 FS, worst at
+ss_cold (200) and in mismatch sample 4 (203). The code sequences at tt and
+ss_cold hold no jump of three codes or more. At ff_hot and ss_hot they
+hold short bursts (3 3 3 6 1 5 3 3 5 2 4 4 in 256 periods of 3 and 4 at
+ff_hot, 0 FS) that agree with the sum at the strobe, so the loop state
+itself moves there. The cause is not found yet and stands with the flash
+thresholds on the list of open items.
 
