@@ -190,9 +190,12 @@ given.
     the most Icarus time reversals (241 to 478). The cause is not found: a
     flash output that changes near an LCLK edge and an input event that the
     co-simulation applies out of order after a rejected time step are both
-    open. The mean error of those runs stays within 0.23 % FS. The row covers
-    tt and ss_cold only, so the slips fail no row, and they stay on the list
-    of open items.
+    open. The mean error of those runs stays within 0.23 % FS. With
+    ``xtrtol=3`` (5.6) the CI run of commit 62a2d12 read no DWA error at any
+    corner or in any sample, sample 2 included, and the traced runs at
+    ss_cold and ff_hot saw exactly one clock edge for every LCLK crossing, so
+    the slips followed the latch flips. The rows dwa_in_circuit and
+    dwa_in_circuit_mismatch now hold them at every point.
 
 5.6 Whole runs made wrong decisions every few tens of periods.
     With ``xtrtol=7`` the codes of whole runs held bursts such as 5 3 7 7 4

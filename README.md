@@ -84,7 +84,7 @@ The project's own rows hold the following.
 | decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 200 | ss_cold, -0.5 FS | CI | not met, open (0 at 0 FS at every corner) |
 | decisions_in_circuit_mismatch | 0 | 203 | sample 4, -0.5 FS | CI | not met, open (0 at 0 FS in every sample) |
 | dwa_in_circuit: periods with a wrong DWA selection, every corner | 0 | 0 | every point | CI | met |
-| dwa_in_circuit_mismatch | 0 | 0 | every point | CI | met |
+| dwa_in_circuit_mismatch | 0 | 0 | every point, sample 2 included | CI | met |
 | settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.5 ns | ss_cold, 1.0 V | OTA1 runs | met |
 | phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | OTA1 runs | met |
 | dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | see the CI log | ss_cold | CI | INPUTCM_STATUS |
