@@ -53,11 +53,12 @@ The table lists them.
 ## 2. Results
 
 Every figure below comes from the schematic netlists (no layout is extracted
-yet). The runs are named in the last columns: "CI" is the clean-clone run of
-`.ci/run` on commit 62a2d12 (`make check`, 8 cores), "OTA1 runs" are the
-`signoff sim` runs of integrator 1's benches at every locked corner and at
-0.8, 0.9 and 1.0 V input common mode on the merged OTA1 (commits c9e15e6 and
-9f087a1), and "crossed" is the run of signoff/crossed.toml in the same CI.
+yet). "CI" in the Run column is the clean-clone run of `.ci/run` on commit
+62a2d12 (`make check`, 8 cores), which ended SIGNOFF OPEN for
+signoff/macrosigma.toml (every failing item on signoff/pending, both planted
+faults caught) and SIGNOFF PASS for signoff/crossed.toml ("crossed"). It
+took 105 minutes for macrosigma and 6 for crossed, 37,300 CPU seconds in
+all.
 Worst means the worst value over the corners and points that the row names.
 
 The specification's rows stand as follows.
@@ -68,11 +69,11 @@ The specification's rows stand as follows.
 | dc_mean: every corner | 1 % FS | 0.11 % FS | several points | CI | met |
 | dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.22 % FS | samples 3 to 5, 0 FS | CI | met |
 | power at tt, 1.8 V, 27 C | 4 mW | 2.22 mW | tt, 0 FS | CI | met |
-| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 29.3 uVrms | ff_hot, 1.0 V | OTA1 runs | met (stretch 35 met) |
-| settling of integrator 1 to 0.1 % | 20 ns | 13.5 ns | ss_cold, 1.0 V | OTA1 runs | met (layout row open) |
-| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold, 0.8 V / ss_cold, 1.0 V | OTA1 runs | met |
-| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | signoff sim, commit 8d34879 | met |
-| startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | CI of the first landing (bias unchanged) | met |
+| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.8 uVrms | ff_hot | CI | met (stretch 35 met) |
+| settling of integrator 1 to 0.1 % | 20 ns | 13.2 ns | ss_cold | CI | met (layout row open) |
+| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 72.0 / 88.2 deg | ss_cold | CI | met |
+| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | CI | met |
+| startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | CI | met |
 | sndr: model, worst of 20 seeds | 78 dB | | | model not built | open |
 | model_agreement | 0.5 % FS | | | model not built | open |
 | dwa_bench, dwa_reset, dwa_slack_slow, dwa_slack_fast, dwa_route | | | | not built | open |
@@ -85,10 +86,10 @@ The project's own rows hold the following.
 | decisions_in_circuit_mismatch | 0 | 203 | sample 4, -0.5 FS | CI | not met, open (0 at 0 FS in every sample) |
 | dwa_in_circuit: periods with a wrong DWA selection, every corner | 0 | 0 | every point | CI | met |
 | dwa_in_circuit_mismatch | 0 | 0 | every point, sample 2 included | CI | met |
-| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.5 ns | ss_cold, 1.0 V | OTA1 runs | met |
-| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | OTA1 runs | met |
-| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | see the CI log | ss_cold | CI | INPUTCM_STATUS |
-| clock_nonoverlap_12 / clock_nonoverlap_21 | 0.5 ns | 0.76 / 0.78 ns | ff_hot | CI of the first landing (clock generator unchanged) | met |
+| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.5 ns | ss_cold, 1.0 V | CI | met |
+| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | CI | met |
+| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 0.8 V and 1.0 V | CI | met |
+| clock_nonoverlap_12 / clock_nonoverlap_21 | 0.5 ns | 0.76 / 0.78 ns | ff_hot | CI | met |
 | crossed corners: settling, margins, start-up, non-overlap, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 0.74 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
 
 A whole-circuit run of 272 periods takes 1084 to 1382 CPU seconds with the
