@@ -57,7 +57,7 @@ yet). "CI" in the Run column is the clean-clone run of `.ci/run` on commit
 62a2d12 (`make check`, 8 cores), which ended SIGNOFF OPEN for
 signoff/macrosigma.toml (every failing item on signoff/pending, both planted
 faults caught) and SIGNOFF PASS for signoff/crossed.toml ("crossed"). It
-took 105 minutes for macrosigma and 6 for crossed, 37,300 CPU seconds in
+took 105 minutes for macrosigma and 6 for crossed, 38,900 CPU seconds in
 all.
 Worst means the worst value over the corners and points that the row names.
 
