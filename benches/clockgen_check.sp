@@ -104,6 +104,7 @@ let lclk_rise_ns   = 1e9*(t_lkr - t_ref)
 let lclk_high_ns   = 1e9*(t_lkf - t_lkr)
 let strobe_high_ns = 1e9*(t_stf - t_str)
 let strobe_into_p2_ns = 1e9*(t_stf - t_p2r)
+let strobe_lead_ns = 1e9*(t_p1f - t_str)
 let nonoverlap_12_ns = 1e9*(t_p2r - t_p1f)
 let nonoverlap_21_ns = 1e9*(t_p1r2 - t_p2f)
 let early_advance_1_ns  = 1e9*(t_p1f - t_p1ef)
@@ -133,6 +134,7 @@ echo "strobe_rise_ns = $&strobe_rise_ns"
 echo "strobe_fall_ns = $&strobe_fall_ns"
 echo "strobe_high_ns = $&strobe_high_ns"
 echo "strobe_into_p2_ns = $&strobe_into_p2_ns"
+echo "strobe_lead_ns = $&strobe_lead_ns"
 let strobe_idle_max_mv = 1e3*strobe_idle_max
 echo "strobe_idle_max_mv = $&strobe_idle_max_mv"
 echo "lclk_rise_ns = $&lclk_rise_ns"

@@ -30,11 +30,11 @@ RRN  REFN_SRC VREFN 10
 * Phases
 * ----------------------------------------------------------------------------
 
-VP1  P1_SRC  0 PULSE(0 {vdd} 1n    0.2n 0.2n 29.3n {tper})
-VP1B P1B_SRC 0 PULSE({vdd} 0 1n    0.2n 0.2n 29.3n {tper})
-VP2  P2_SRC  0 PULSE(0 {vdd} 31.5n 0.2n 0.2n 30.3n {tper})
-VP2B P2B_SRC 0 PULSE({vdd} 0 31.5n 0.2n 0.2n 30.3n {tper})
-VSTB STB_SRC 0 PULSE(0 {vdd} 30n   0.2n 0.2n 4.3n  {tper})
+VP1  P1_SRC  0 PULSE(0 {vdd} 1n    0.2n 0.2n 30.8n {tper})
+VP1B P1B_SRC 0 PULSE({vdd} 0 1n    0.2n 0.2n 30.8n {tper})
+VP2  P2_SRC  0 PULSE(0 {vdd} 33n   0.2n 0.2n 29.1n {tper})
+VP2B P2B_SRC 0 PULSE({vdd} 0 33n   0.2n 0.2n 29.1n {tper})
+VSTB STB_SRC 0 PULSE(0 {vdd} 30n   0.2n 0.2n 3.8n  {tper})
 VRST RST_SRC 0 PWL(0 0 {2*tper + 10n} 0 {2*tper + 10.2n} {vdd})
 RP1  P1_SRC  P1     50
 RP1B P1B_SRC P1B    50
@@ -43,8 +43,10 @@ RP2B P2B_SRC P2B    50
 RSTB STB_SRC STROBE 50
 RRST RST_SRC RST_N  50
 
-* The strobe falls 3 ns into P2, as the clock generator's does, so the adder
-* reset takes away the charge that the latch precharge kicks onto the sum nodes.
+* The strobe rises 2 ns before P1 falls, as the clock generator's does at
+* tt, so the latches decide while the adder's bottom plates hold the sum. It
+* falls 1 ns into P2, so the adder reset takes away the charge that the latch
+* precharge kicks onto the sum nodes.
 
 * ----------------------------------------------------------------------------
 * Inputs

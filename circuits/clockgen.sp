@@ -17,10 +17,28 @@ XMPCK2  ck     ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=
 * ----------------------------------------------------------------------------
 * The window opens only once P2 has fallen at its own load, so the
 * non-overlap holds whatever the load on P2.
+* delay
+* P1 ends after the clock through four slow inverters, so well after the
+* CLK fall that fires the strobe. The latches then decide while the
+* adder's bottom plates still hold the sum on its inputs, and P2 resets the
+* sum only after the slowest decision. Long devices track the latches'
+* speed over the corners.
+XMNDL1  cd1    ckb    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.8  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ about 0.5 ns a stage at tt
+XMPDL1  cd1    ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.8  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNDL2  cd2    cd1    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.8  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPDL2  cd2    cd1    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.8  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNDL3  cd3    cd2    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.8  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPDL3  cd3    cd2    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.8  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNDL4  ckd    cd3    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.8  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPDL4  ckd    cd3    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.8  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 * window
-XMNW1A  n1     ckb    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+* The window closes once both ckb and its delayed copy are high, and opens
+* as soon as ckb falls, so only the end of P1 waits for the delay.
+XMNW1A  n1     ckb    w1n    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1  $ two in series
+XMNW1C  w1n    ckd    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
 XMNW1B  n1     P2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMPW1A  w1m    ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
+XMPW1C  w1m    ckd    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 XMPW1B  n1     P2     w1m    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 
 * early pair
@@ -97,18 +115,19 @@ XMPLK1  lk     n1     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=
 XMNLK2  LCLK   lk     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
 XMPLK2  LCLK   lk     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 
-* STROBE is high while P1E, the clock and a late copy of P2 are all low. It
-* falls a few ns into P2, so the adder reset to VCM takes up the kick of the
-* latch precharge. The clock input holds it low from the CLK rise until P1E
-* rises, where the late P2 alone would let it pulse.
-XMPDL   p2d    P2B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ slow rise sets the strobe width
+* STROBE is high while the clock and a late copy of P2 are both low, so it
+* rises with the CLK fall, while P1 still holds the adder on its inputs. It
+* falls about 1 ns into P2, so the adder reset to VCM takes up the kick of
+* the latch precharge before the sum floats again in P1. A strobe that fell
+* with the CLK rise left part of that kick on the sum and narrowed the
+* thresholds at ff_hot. The clock input holds it low from the CLK rise on,
+* where the late P2 alone would let it pulse.
+XMPDL   p2d    P2B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ slow rise sets how far into P2 the strobe falls
 XMNDL   p2d    P2B    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
-XMNSTA  sn     P1E    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMNSTB  sn     ck     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMNSTC  sn     p2d    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
-XMPSTA  stm    P1E    VDD    VDD  sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 mult=1
-XMPSTB  stm2   ck     stm    VDD  sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 mult=1
-XMPSTC  sn     p2d    stm2   VDD  sky130_fd_pr__pfet_01v8 W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 mult=1
+XMPSTB  stm2   ck     VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1  $ two in series
+XMPSTC  sn     p2d    stm2   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 XMNST1  st     sn     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMPST1  st     sn     VDD    VDD  sky130_fd_pr__pfet_01v8 W=2.5  L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  mult=1
 XMNST2  STROBE st     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
@@ -133,9 +152,13 @@ CW12 w1m  VSS 2f
 CW13 w2m  VSS 2f
 CW14 lk   VSS 2f
 CW15 sn   VSS 2f
-CW16 stm  VSS 2f
 CW17 st   VSS 2f
 CW18 stm2 VSS 2f
 CW19 p2d  VSS 2f
+CW20 cd1  VSS 2f
+CW21 cd2  VSS 2f
+CW22 cd3  VSS 2f
+CW23 ckd  VSS 2f
+CW24 w1n  VSS 2f
 
 .ends clockgen

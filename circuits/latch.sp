@@ -13,20 +13,27 @@
 XM0  TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 mult=1 $ tail switch
 
 * input pairs
-XM1A XA INP  TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1 $ 3.2 um2 per device sets the offset, L = 0.5 for speed
-XM1B XB INN  TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
-XM2A XA GREFN TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
-XM2B XB GREFP TAIL VSS sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
+* Each threshold is the tap difference scaled by the gm ratio of the two
+* pairs, so a common-mode gap between the sum and the reference gates moves
+* it by about the gap over the overdrive. At ss_cold, with the sum near
+* 0.85 V, low-Vt pairs start the decision with about 0.2 V of overdrive and
+* standard ones with about 0.1 V (vth 0.62 V against 0.73 V), so low-Vt
+* pairs halve that error.
+XM1A XA INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1 $ 3.2 um2 per device sets the offset, L = 0.5 for speed
+XM1B XB INN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
+XM2A XA GREFN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
+XM2B XB GREFP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
 
 * reference isolation
-* The sum nodes float while the latches fire, so their common mode drops with
-* the gate charge of the signal pairs. Each reference gate sits behind a slow
-* resistor on a small capacitor, so it drops by about as much and both pairs
-* keep equal gm through the decision. The capacitor sets the threshold scale,
-* which falls as it shrinks.
+* The latch clock pulls the sum nodes' common mode down by the gate charge of
+* seven signal pairs, more than the integrator outputs behind the adder can
+* hold within the decision. Each reference gate sits behind a slow resistor
+* on a small capacitor, so it drops by about as much and both pairs keep
+* nearly equal gm through the decision. The capacitor sets the threshold
+* scale, which falls as it shrinks.
 XRRP REFP GREFP VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1 $ about 50 kohm
 XRRN REFN GREFN VSS sky130_fd_pr__res_high_po W=0.5 L=75 mult=1
-XCRP GREFP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 $ 3.5 um scales the thresholds by 0.8 at tt, 4.5 um by 1.2 at ss_cold
+XCRP GREFP VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 $ 3 um narrows the thresholds at ff_hot, 5.5 um widens them at ss_cold
 XCRN GREFN VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 
 * regeneration

@@ -37,18 +37,25 @@ xflash VDD VSS SUMP SUMN VREFP VREFN STROBE RST_N VCM VCMI
 * Data weighted averaging
 * ----------------------------------------------------------------------------
 * Bracketed lists reach the logic in order: clk, rst_n, thermo[0..6] in and
-* sel[0..6], code[0..2] out. The 2 ns of logic path delay sits in the input
-* bridge, whose single threshold at vdd/2 never reports an unknown state, so
-* Icarus sees exactly one edge per clock transition. An unknown output drives
-* vdd/2, which the testbench counts.
+* sel[0..6], code[0..2] out. The 2 ns of logic path delay from the flash to
+* SEL sits in the thermometer bridge. The input bridges have a single
+* threshold at vdd/2 and never report an unknown state, so Icarus sees
+* exactly one edge per clock transition. An unknown output drives vdd/2,
+* which the testbench counts.
+* The clock and reset bridges carry no delay. The pointer moves at the start
+* of P1 and SEL is read only in P2, so the clock path's delay changes no
+* selection, and without it the logic's events fall inside the time steps
+* of the clock edges.
 
-adwa_in  [LCLK RST_N D0 D1 D2 D3 D4 D5 D6]
-+        [dwa_clk dwa_rst_n dwa_t0 dwa_t1 dwa_t2 dwa_t3 dwa_t4 dwa_t5 dwa_t6] dwa_input
+adwa_ck  [LCLK RST_N] [dwa_clk dwa_rst_n] dwa_clock
+adwa_in  [D0 D1 D2 D3 D4 D5 D6]
++        [dwa_t0 dwa_t1 dwa_t2 dwa_t3 dwa_t4 dwa_t5 dwa_t6] dwa_input
 adwa     [dwa_clk dwa_rst_n dwa_t0 dwa_t1 dwa_t2 dwa_t3 dwa_t4 dwa_t5 dwa_t6]
 +        [dwa_s0 dwa_s1 dwa_s2 dwa_s3 dwa_s4 dwa_s5 dwa_s6 dwa_c0 dwa_c1 dwa_c2] dwa_logic
 adwa_out [dwa_s0 dwa_s1 dwa_s2 dwa_s3 dwa_s4 dwa_s5 dwa_s6 dwa_c0 dwa_c1 dwa_c2]
 +        [SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 CODE0 CODE1 CODE2] dwa_output
 
+.model dwa_clock  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dwa_input  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=2n fall_delay=2n)
 .model dwa_output dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
 

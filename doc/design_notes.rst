@@ -232,6 +232,8 @@ given.
     its -77 mV tap that way. The adder's bottom plates are also released by
     P1 some 0.1 ns before the latch clock, which moves the sum by up to 40 %
     for a moment before the kickback brings it back.
+    The phase timing of 5.10 and the low-Vt pairs of 5.11 remove both
+    causes.
 
 5.8 The first trace of the logic's inputs lost lines.
     The trace image printed each input change on stdout, where the Icarus
@@ -248,6 +250,49 @@ given.
     CMC only: integrator 1's P1 top-plate switches, and integrator 2's
     top-plate and reset switches. Integrator 1's reset switches keep their
     pfets, because its outputs can sit above 1.1 V while reset (3.11).
+
+5.10 The latches decided on a floating sum.
+    In the first cut the strobe rose as P1E fell, so the latch clock came
+    about 0.1 ns after P1 had released the adder's bottom plates and 0.3 ns
+    before P2 reset the sum. The strobe now rises with the CLK fall, and only
+    the closing edge of the P1 window waits for a delay of four long-channel
+    inverters, so P1 falls 1.9 ns (ff_hot) to 2.9 ns (ss_hot) after the
+    strobe, P2 follows by the usual non-overlap, and P1's start and P2's end
+    stay where they were. In a 12-period run at ss_cold the latches had
+    decided about 0.6 ns after the strobe, while the integrator outputs still
+    drove the sum, and the project row strobe_lead holds the lead at 1.5 ns
+    or more. P2 is about 1.8 ns shorter, which the settling budget of 20 ns
+    from P2 rising leaves untouched. The clock generator gains ten devices
+    and loses two.
+
+5.11 Standard input pairs left the ss_cold thresholds wide.
+    With the new timing, and reference gate capacitors of one adder unit
+    (8.5 um), a 12-period run at ss_cold, -0.5 FS, still read code 2 for
+    sums of -130 mV to -157 mV (ideal code 0). During the decision the sum's
+    common mode fell about 80 mV and the reference gates' about 35 mV, and
+    the six latches that decided quickly pulled the differential sum 27 mV
+    towards zero before the outer two had decided. D1 decided 1 for a sum of
+    -109 mV at that moment against its -73 mV reference difference, so its
+    threshold acted about 1.5 times wide. At ss_cold a standard pair starts
+    the decision with about 0.1 V of overdrive, and low-Vt pairs (vth
+    0.62 V against 0.73 V there) with about twice that, so the same
+    common-mode gap moves their thresholds about half as much. The
+    reference gate capacitor was swept in 36-period runs. With standard
+    pairs, 3 um narrowed the thresholds at ff_hot until D6 fired for 72 mV
+    against its 115 mV tap, 5.5 um and 8.5 um left decisions two codes off
+    at ss_cold, and 4 um still made one there while the integrators' common
+    mode settled after reset. With low-Vt pairs and 4 um no run read a
+    decision error, at eight points over the four corners and at five more
+    with the final clock generator (Whole-circuit runs, Section 3.4).
+
+5.12 A strobe that fell with the CLK rise narrowed the thresholds.
+    Falling with the CLK rise, the strobe merged its precharge burst of
+    time steps into the clock edge and saved 10 % of the CPU, but the latch
+    precharge then kicked the sum nodes within 0.3 ns of P2 ending. The
+    charge left on the floating sum raised its common mode in P1, and at
+    ff_hot the outer latches fired for sums of 74 mV against their 77 mV
+    tap (six decision errors in 36 periods). The strobe falls about 1 ns into
+    P2 again.
 
 6. Noise
 --------

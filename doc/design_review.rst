@@ -13,8 +13,12 @@ the requirements and the plan. Each finding below was shown with a concrete
 failing case, and the plan was fixed before design started. A second reading
 of the plan added findings R2-1 and R2-2, and a review of the first landing
 (netlists, waveforms and code sequences of whole runs, a profile of the
-simulator) added R3-1 to R3-5. The last column says whether the covering test
-or run has been run on the current design, and what it gave.
+simulator) added R3-1 to R3-5. R3-6 records the change of the phase timing
+that the decisions at +/-0.5 FS called for. The plan asks for such a change
+to be reviewed again before it is built, and it was built without that
+review, so its rows and runs are listed here for it. The last column says
+whether the covering test or run has been run on the current design, and
+what it gave.
 
 The table lists every finding with its coverage.
 
@@ -191,3 +195,18 @@ The table lists every finding with its coverage.
      - Figures from nets once integrator 1 is extracted.
      - The loop rows on the extracted integrator.
      - open: integrator 1 is not drawn yet
+   * - R3-6
+     - At +/-0.5 FS the flash decided two codes off the sum in whole runs
+       (36 of 256 periods at tt, 200 at ss_cold). The latch clock came after
+       P1 had released the
+       adder's bottom plates, so the floating sum took the whole kick, and
+       P2 reset the sum 0.3 ns later, before slow latches had decided.
+     - high
+     - The strobe rises with the CLK fall and only the end of P1 waits for a
+       delay, so P1 falls 1.9 ns to 2.9 ns after it and the strobe falls
+       about 1 ns into P2. Low-Vt input pairs in the latches (design notes,
+       5.10 to 5.12).
+     - Project row strobe_lead (at least 1.5 ns at every corner), and the
+       rows decisions_in_circuit and decisions_in_circuit_mismatch.
+     - run in 36-period runs: no decision error at 13 points over the four
+       corners (Whole-circuit runs, Section 3.4)

@@ -164,3 +164,69 @@ ff_hot, 0 FS) that agree with the sum at the strobe, so the loop state
 itself moves there. The cause is not found yet and stands with the flash
 thresholds on the list of open items.
 
+3.4 Phase timing and latch pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strobe now rises with the CLK fall, before P1 releases the adder, and
+the latches' input pairs are low-Vt devices (design notes, 5.10 to 5.12).
+These changes were chosen in short runs of 36 periods (12 settling, 24
+counted) of the deck with the corner's models, as plain ngspice runs of the
+schematic. Up to nine ran at once on the 8 cores, so cpu_s is comparable
+only within a batch run at the same time.
+
+The first table gives the decision errors of the reference gate capacitor
+and input pair choices, with the new strobe timing.
+
+============== ============ ============ ============== ============== ==============
+Input pairs    Capacitor    ss_cold,     tt, -0.5 FS    ff_hot,        ss_hot,
+                            -0.5 FS                     +0.5 FS        +0.5 FS
+============== ============ ============ ============== ============== ==============
+standard       8.5 um       20           0              0              1
+low-Vt         8.5 um       20           1              0              not run
+low-Vt         5.5 um       7            0              0              not run
+standard       5.5 um       6            0              0              not run
+standard       4 um         1 (reset)    0              0              0
+standard       3 um         1 (reset)    0              5              0
+low-Vt         4 um         0            0              0              0
+============== ============ ============ ============== ============== ==============
+
+The errors marked reset fell in the fourth period, while the integrators'
+common mode was still settling after reset. The chosen low-Vt pairs with
+4 um capacitors also read no decision error at tt and ss_cold (0 FS) and at
+ff_hot (-0.5 FS and 0 FS).
+
+The second table compares the first cut's timing with the new one at tt,
+-0.5 FS. The three runs ran at the same time. The first row with the new
+timing lets the strobe fall 2.3 ns into P2 and gives the logic's clock the
+2 ns bridge delay. The final one lets the strobe fall about 1 ns into P2,
+within the burst of P2 rising, and gives the clock and reset bridges no
+delay, so the pointer's events fall within the CLK edge's time steps.
+
+=================================== ======= ======== ======== ========== ===============
+Circuit                             cpu_s   accepted rejected iterations decision_errors
+=================================== ======= ======== ======== ========== ===============
+first cut                           142.9   6562     2261     37868      12
+new timing, strobe 2.3 ns into P2   159.2   7356     2670     45026      0
+new timing, final                   145.0   7108     2562     43338      0
+=================================== ======= ======== ======== ========== ===============
+
+With the final circuit the runs at ss_cold (-0.5 FS), ss_hot (+0.5 FS)
+and ff_hot (0 FS and +0.5 FS) took 139 s to 173 s and read no decision or
+DWA error.
+
+Looser tolerances were tried again on the new timing (strobe 2.3 ns into
+P2), at tt, +0.5 FS unless named. Each made a decision error in 36 periods,
+so the deck keeps ``xtrtol=3``.
+
+=================================== ======= ======== ======== ========== ===============
+Set-up                              cpu_s   accepted rejected iterations decision_errors
+=================================== ======= ======== ======== ========== ===============
+xtrtol 7                            106.0   4667     1250     28994      2
+xtrtol 5                            152.0   5837     1950     38535      1
+xtrtol 4                            159.6   6316     2179     39222      0
+xtrtol 4, ss_cold, -0.5 FS          170.6   6383     2374     41587      1
+reltol 2e-3, tt, -0.5 FS            140.5   5292     1570     34053      2
+=================================== ======= ======== ======== ========== ===============
+
+With xtrtol 7 the thermometer words themselves broke (0011110 at tt), so
+the latch regeneration, not only the hold, needs the tighter step.
