@@ -51,6 +51,7 @@ pm_deg                                      integrator2_loop          at least 6
 cm_pm_deg                                   integrator2_loop          at least 45 deg
 current_error_pct, 1 us and 100 us ramps    bias_startup              at most 5 %
 nonoverlap_12_ns, nonoverlap_21_ns          clockgen_check            at least 0.5 ns
+strobe_lead_ns                              clockgen_check            at least 1.5 ns
 inband_noise_uv (estimate)                  noise                     at most 45 uVrms
 ==========================================  ========================  ==============
 
@@ -76,6 +77,21 @@ nonoverlap_12_ns                1.264           0.892       0.738            1.2
 nonoverlap_21_ns                1.288           0.908       0.752            1.327    1.018
 inband_noise_uv                 25.24           30.73       24.98            23.96    25.38
 ==============================  ==============  ==========  ===============  =======  =======
+
+The row strobe_lead came with the strobe that rises ahead of the end of P1
+(commit bbb9c12). ``signoff sim`` runs of clockgen_check on that commit gave
+the following at the five crossings; the clock generator's other figures
+there are not in the table above.
+
+==============================  ==============  ==========  ===============  =======  =======
+Figure                          ss_cold_rc_low  ff_hot_1v7  ff_cold_rc_high  sf_cold  fs_cold
+==============================  ==============  ==========  ===============  =======  =======
+strobe_lead_ns                  2.54            2.31        1.57             2.40     2.19
+strobe_into_p2_ns               1.12            0.87        0.64             1.04     0.92
+==============================  ==============  ==========  ===============  =======  =======
+
+The lead is shortest at ff_cold_rc_high, 0.07 ns above its limit, where the
+latches are also fastest.
 
 The same run printed the figures below, which have no row. Loop gains and
 crossovers are given for P1 and P2.
