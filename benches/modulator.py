@@ -100,6 +100,17 @@ def main():
     for period in wrong[:10]:
         print(f"# decision: period {decided[period]}: code {counts[period]} for a sum of {sums[period] * 1e3:.1f} mV")
 
+    # Thresholds as the loop sees them, over the counted periods
+    counted_periods = [position for position, index in enumerate(decided) if index >= settle]
+    words = [None if None in thermo[decided[position]] else thermo[decided[position]] for position in counted_periods]
+    ranges = dcmean.latch_thresholds([sums[position] for position in counted_periods], words)
+    for latch, bounds in enumerate(ranges):
+        if bounds is not None:
+            ideal = (2 * latch - 6) / dcmean.UNITS * dcmean.ADDER_GAIN
+            print(f"# threshold D{latch}: {bounds[0] * 1e3:.1f} mV to {bounds[1] * 1e3:.1f} mV"
+                  f" (ideal {ideal * 1e3:.1f} mV), {bounds[2]} on the wrong side")
+    threshold_error, threshold_latch = dcmean.threshold_error_pct(ranges)
+
     # Figures
     codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
     power = dcmean.supply_power_mw([(vdd, found["idd_avg"]), (vrefp, found["irefp_avg"]), (vrefn, found["irefn_avg"])])
@@ -107,6 +118,8 @@ def main():
     print(f"code_mean = {sum(codes) / len(codes):.4f}")
     print(f"power_mw = {power:.4f}")
     print(f"decision_errors = {len(wrong)}")
+    print(f"threshold_error_pct = {threshold_error:.2f}")
+    print(f"threshold_worst_latch = {threshold_latch}")
     print(f"dwa_errors = {report.errors}")
     print(f"dwa_unknowns = {report.unknowns}")
     print(f"dwa_use_spread = {report.use_spread}")

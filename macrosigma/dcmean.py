@@ -59,6 +59,64 @@ def decision_errors(sums, codes, gain=ADDER_GAIN):
     return wrong
 
 
+def latch_thresholds(sums, words):
+    """Range of sums that best separates each latch's decisions.
+
+    sums holds the differential latch input just before each strobe and words
+    the seven latch outputs that followed, or None where a bit was unknown.
+    Each latch gets the (low, high) range of split points that leave the
+    fewest decisions on the wrong side, with that count, or None if it never
+    decided both ways. An open end is an infinite bound.
+    """
+    sums, words = list(sums), list(words)
+    if len(sums) != len(words):
+        raise WaveformError("the sums and the latch words differ in length")
+    known = [(finite(total, "a sum at the strobe"), word) for total, word in zip(sums, words) if word is not None]
+    for _, word in known:
+        if len(word) != UNITS or any(bit not in (0, 1) for bit in word):
+            raise WaveformError("a latch word is not seven bits")
+    ranges = []
+    for latch in range(UNITS):
+        pairs = sorted((total, word[latch]) for total, word in known)
+        ones = sum(bit for _, bit in pairs)
+        if ones in (0, len(pairs)):
+            ranges.append(None)
+            continue
+
+        # split k puts pairs[:k] below the threshold
+        misses = [len(pairs) - ones]
+        for _, bit in pairs:
+            misses.append(misses[-1] + (1 if bit == 1 else -1))
+        fewest = min(misses)
+        best = [split for split, count in enumerate(misses) if count == fewest]
+        low = pairs[best[0] - 1][0] if best[0] > 0 else -np.inf
+        high = pairs[best[-1]][0] if best[-1] < len(pairs) else np.inf
+        ranges.append((low, high, fewest))
+    return ranges
+
+
+def threshold_error_pct(ranges, gain=ADDER_GAIN):
+    """Worst distance of an ideal threshold from its latch's range, in %.
+
+    Returns (percent, latch) over the latches with a range, leaving out the
+    middle one, whose ideal threshold is 0. A range that holds the ideal
+    threshold counts as 0, so the figure is a lower bound on the error.
+    """
+    worst = None
+    for latch, bounds in enumerate(ranges):
+        if bounds is None or latch == UNITS // 2:
+            continue
+        ideal = (2 * latch - 6) / UNITS * gain
+        low, high, _ = bounds
+        distance = 0.0 if low <= ideal <= high else min(abs(low - ideal), abs(high - ideal))
+        error = distance / abs(ideal) * 100
+        if worst is None or error > worst[0]:
+            worst = (error, latch)
+    if worst is None:
+        raise WaveformError("no outer latch decided both ways")
+    return worst
+
+
 def supply_power_mw(supplies):
     """Power delivered by (volts, ngspice branch current) pairs, in mW.
 

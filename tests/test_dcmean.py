@@ -179,3 +179,65 @@ def test_garbled_decisions_fail():
         dcmean.decision_errors([float("nan")], [3])
     with pytest.raises(WaveformError):
         dcmean.decision_errors([], [])
+
+
+# ----------------------------------------------------------------------------
+# Thresholds seen in the circuit
+# ----------------------------------------------------------------------------
+
+SWEEP = np.linspace(-0.2, 0.2, 401)
+
+
+def flash_words(sums, scales):
+    """Seven latch outputs of a flash whose thresholds are scaled per latch."""
+    return [[int(total > (2 * latch - 6) / 7 * GAIN * scales[latch]) for latch in range(7)] for total in sums]
+
+
+def test_exact_thresholds_read_zero():
+    ranges = dcmean.latch_thresholds(SWEEP, flash_words(SWEEP, [1.0] * 7))
+    assert dcmean.threshold_error_pct(ranges)[0] == 0.0
+    low, high, misses = ranges[6]
+    assert low < 6 / 52 <= high and high - low < 0.0011 and misses == 0
+
+
+def test_scaled_threshold_is_found():
+    error, latch = dcmean.threshold_error_pct(dcmean.latch_thresholds(SWEEP, flash_words(SWEEP, [0.8] * 7)))
+    assert 19 < error <= 20
+
+
+def test_worst_latch_is_picked_in_both_orders():
+    first = [1.0, 0.9, 1.0, 1.0, 1.0, 1.0, 1.2]
+    second = [1.2, 1.0, 1.0, 1.0, 1.0, 0.9, 1.0]
+    error, latch = dcmean.threshold_error_pct(dcmean.latch_thresholds(SWEEP, flash_words(SWEEP, first)))
+    assert latch == 6 and 19 < error <= 20
+    error, latch = dcmean.threshold_error_pct(dcmean.latch_thresholds(SWEEP, flash_words(SWEEP, second)))
+    assert latch == 0 and 19 < error <= 20
+
+
+def test_threshold_gain_off_by_two_is_caught():
+    ranges = dcmean.latch_thresholds(SWEEP, flash_words(SWEEP, [1.0] * 7))
+    assert dcmean.threshold_error_pct(ranges, gain=2 * GAIN)[0] > 45
+
+
+def test_threshold_swapped_sign_is_caught():
+    words = [[1 - bit for bit in word] for word in flash_words(SWEEP, [1.0] * 7)]
+    assert dcmean.threshold_error_pct(dcmean.latch_thresholds(SWEEP, words))[0] > 100
+
+
+def test_unknown_words_are_left_out_and_garbled_ones_fail():
+    words = flash_words(SWEEP, [1.0] * 7)
+    words[200] = None
+    assert dcmean.threshold_error_pct(dcmean.latch_thresholds(SWEEP, words))[0] == 0.0
+    with pytest.raises(WaveformError):
+        dcmean.latch_thresholds(SWEEP[:3], words[:2])
+    with pytest.raises(WaveformError):
+        dcmean.latch_thresholds([0.0], [[0, 1]])
+    with pytest.raises(WaveformError):
+        dcmean.latch_thresholds([float("nan")], [[0] * 7])
+
+
+def test_a_flash_that_never_toggles_fails():
+    ranges = dcmean.latch_thresholds([0.0, 0.01], [[1, 1, 1, 0, 0, 0, 0]] * 2)
+    assert ranges[0] is None
+    with pytest.raises(WaveformError):
+        dcmean.threshold_error_pct(ranges)
