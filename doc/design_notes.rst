@@ -294,6 +294,19 @@ given.
     tap (six decision errors in 36 periods). The strobe falls about 1 ns into
     P2 again.
 
+5.13 One decision after reset at ss_cold is two codes off.
+    In the whole run at ss_cold, +0.5 FS, the fourth period after reset read
+    code 1 for a sum of -38.2 mV, where the thresholds call for 3. Reset
+    ties both integrators' outputs to their CMFB node, and at ss_cold the
+    sum's common mode sat at 0.69 V to 0.81 V during reset, overshot to
+    1.01 V two periods after release and was back within 35 mV of 0.90 V
+    only in the eighth period. With the references at 0.90 V
+    the gm ratio of the two pairs then narrows the thresholds, as in 5.11.
+    No other period of the whole runs at tt, ss_cold and ff_hot (both signs
+    of 0.5 FS and 0 FS at ff_hot) made a decision error. A reset that leaves
+    the outputs at VCM, or a flash whose thresholds do not follow the sum's
+    common mode, would remove it; neither is built yet.
+
 6. Noise
 --------
 
