@@ -307,6 +307,18 @@ given.
     the outputs at VCM, or a flash whose thresholds do not follow the sum's
     common mode, would remove it; neither is built yet.
 
+5.14 The logic's clock bridge carries no delay.
+    The 2 ns of logic delay stood in every input bridge, so the pointer's
+    events came 2 ns after LCLK and their SEL edges made a burst of time
+    steps of their own at the start of P1. SEL is read only in P2, so the
+    clock path's delay changes no selection. The clock and reset bridges now
+    have 1 ps of delay and the thermometer bridge keeps the 2 ns that the
+    flash-to-SEL path must fit. With the strobe change this brought a tt
+    run back to within 2 % of the first cut's CPU time (Whole-circuit runs,
+    Section 3.4). The input-edge record of the logic was made before this
+    change, with the 2 ns clock bridge; scripts/dwa_trace.py now expects
+    the clock edges 1 ps after the LCLK crossings.
+
 6. Noise
 --------
 

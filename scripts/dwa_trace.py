@@ -22,7 +22,7 @@ from macrosigma import edges, ngspice, waveforms  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "records" / "dwa_trace.rst"
-BRIDGE_DELAY_NS = 2.0
+BRIDGE_DELAY_NS = 0.001  # the clock bridge to the logic (circuits/modulator.sp)
 WINDOW_NS = 1.0
 
 
