@@ -15,7 +15,8 @@ import re
 import subprocess
 import sys
 import textwrap
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
+from itertools import repeat
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,7 +34,7 @@ IMAGE = ROOT / "build" / "rtl" / "dwa_cosim.vvp"
 WAVES = "latch.txt"
 
 SETTLE = 12
-COUNTED = 8
+COUNTED = 6
 INPUTS = (-0.5, 0.5)
 
 
@@ -194,8 +195,11 @@ def main(argv=None):
     points = [(corner, float(value)) for corner in corners for value in options.inputs.split(",")]
     commit = revision()
 
-    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        outcomes = dict(zip(points, pool.map(lambda point: attempt(*point, commit, options.reuse), points)))
+    # Worker processes rather than threads, because the CPU time of a run is
+    # read from its process's children.
+    with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+        found = pool.map(attempt, *zip(*points), repeat(commit), repeat(options.reuse))
+        outcomes = dict(zip(points, found))
     for (corner, dc_input), outcome in outcomes.items():
         if isinstance(outcome, Exception):
             print(f"{corner} {dc_input:+.1f}: failed: {outcome}", file=sys.stderr)
