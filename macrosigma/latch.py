@@ -123,9 +123,8 @@ def value_at(time, values, instant):
 
 def first_above(time, values, level, start, stop):
     """First time in [start, stop] at which values rise through level, or None."""
-    inside = (time > start) & (time < stop)
-    span_time = np.concatenate(([start], time[inside], [stop]))
-    span = np.concatenate(([value_at(time, values, start)], values[inside], [value_at(time, values, stop)]))
+    span_time = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    span = span_values(time, values, start, stop)
     above = np.nonzero(span >= level)[0]
     if len(above) == 0:
         return None
