@@ -122,6 +122,11 @@ slow decisions at ff_hot (Section 6).
 6. Open defects
 ---------------
 
+Sections 3 to 6 describe the flash before the strobe moved ahead of the end
+of P1 and the latches got low-Vt input pairs (design notes, 5.10 and 5.11).
+The flash bench has not been rerun on the present latch. Section 7 holds
+whole-run figures of the present one.
+
 The thresholds of Section 3 scale with the corner, from 0.82 of the ideal
 values at ff_hot to 1.20 at ss_cold, while D3 stays within 8 mV of zero. At
 tt they lie within 10 %. The probe below was run at tt with V fixed at 1.0 V,
@@ -155,8 +160,8 @@ D output fell back after its first rise. Before a slow decision both OA and
 OB dip together, so the losing side's set pfet turned on against the weak
 inverter and pulled Q low for a moment. The NAND latch replaced it.
 
-The decision time at ss_cold and the hysteresis of the SR latch load (a
-staircase run downwards) have not been run on this latch.
+The hysteresis of the SR latch load (a staircase run downwards) has not
+been run. The decision time at every corner is in Section 7.
 
 7. Latch timing
 ---------------
@@ -198,3 +203,12 @@ ff_hot   +0.5        228            D5     -10.1        20.8            144     
 Every latch decided in every period, and no D output changed while its latch
 held. The last decision came at least 1.34 ns before P1 fell and 1.72 ns
 before P2 rose.
+
+At ss_cold and ss_hot the slowest latch decided against its tap by up to
+33 mV. At ss_cold, +0.5 FS, D5 (77 mV tap) decided low for a sum of
+109.8 mV, so the code was 5 where the sum called for 6. Such one-code misses
+are the outer thresholds acting wide. The bench's decision_errors counts
+only misses of two codes or more, and threshold_error_pct reads the
+thresholds that the loop sees. The common-mode kick of 106 mV to 144 mV and
+the differential kick of up to 48 mV at ss_cold are the mechanism of design
+notes 5.11.

@@ -121,8 +121,10 @@ prints the wall and CPU time of each. Recorded runs that are too long for CI
 are make targets: `make ron-sweep`, `make flash-mismatch`, `make
 flash-corners`, `make clockgen-check`, `make modulator-fs02`, `make
 dwa-trace` (every input edge that the logic receives, against the LCLK
-crossings) and `make modulator-setup` (whole runs with the deck's set-up and
-with ngspice's own). Their results are in doc/records/.
+crossings), `make modulator-setup` (whole runs with the deck's set-up and
+with ngspice's own) and `make latch-record` (decision time, kickback and
+hold of the flash latches in short whole runs). Their results are in
+doc/records/.
 
 ## 4. Layout of the repository
 
