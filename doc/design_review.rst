@@ -156,9 +156,11 @@ The table lists every finding with its coverage.
        decisions_in_circuit and decisions_in_circuit_mismatch, pytest cases
        with a planted wrong decision and a one-code miss near a threshold.
      - run: no flip in whole runs at tt, ss_cold and ff_hot (0 FS); 38-period
-       runs at tt and ff_hot give exactly the codes of ``xtrtol=1``. At
-       +/-0.5 FS the flash still decides two codes off the sum (design notes,
-       5.7), so the rows stand on the list of open items
+       runs at tt and ff_hot give exactly the codes of ``xtrtol=1``. With the
+       strobe ahead of the end of P1 (R3-6) whole runs at tt, ss_cold and
+       ff_hot and in five tt mismatch samples made one decision error, in the
+       fourth period after reset at ss_cold, +0.5 FS (design notes, 5.13), so
+       decisions_in_circuit stays on the list of open items
    * - R3-2
      - A whole run cost 14 to 19 CPU minutes with the flipping set-up and CI
        took 91 of its 120 minutes.
@@ -167,8 +169,9 @@ The table lists every finding with its coverage.
        voltage, ``.ci/run`` prints the CPU and wall time of each sign-off run.
      - cpu_s, time_points, rejected_points and iterations of every modulator
        run; doc/records/modulator.rst, Section 3.
-     - run, not met: a tt run takes about 1300 s with the right set-up
-       against the 600 s aimed at (doc/records/modulator.rst)
+     - run, not met: a tt run takes about 1150 s to 1300 s with the right
+       set-up against the 600 s aimed at, and looser tolerances made wrong
+       decisions again on the new timing (Whole-circuit runs, Section 3)
    * - R3-3
      - dwa_in_circuit covered tt and ss_cold only, and the check counted a
        pointer slip at ff_hot and in a mismatch sample.
@@ -208,5 +211,8 @@ The table lists every finding with its coverage.
        5.10 to 5.12).
      - Project row strobe_lead (at least 1.5 ns at every corner), and the
        rows decisions_in_circuit and decisions_in_circuit_mismatch.
-     - run in 36-period runs: no decision error at 13 points over the four
-       corners (Whole-circuit runs, Section 3.4)
+     - run: no decision error in 36-period runs at 13 points over the four
+       corners (Whole-circuit runs, Section 3.4), and one in the whole runs,
+       after reset at ss_cold (R3-1). In whole runs the in-circuit
+       non-overlap is 0.38 ns at ff_hot, below the check bench's figure, which
+       stands on the list of open items

@@ -164,6 +164,30 @@ ff_hot, 0 FS) that agree with the sum at the strobe, so the loop state
 itself moves there. The cause is not found yet and stands with the flash
 thresholds on the list of open items.
 
+Whole runs of the circuit with the strobe ahead of the end of P1 (the
+circuits of commit bbb9c12, plain ngspice runs of the deck, 16 settling and
+256 counted periods) gave the figures below. Eight to eleven runs shared the
+8 cores, so cpu_s is high against a CI run. The mismatch samples draw the
+kit's tt mismatch models with seeds 1 to 5.
+
+================== ======= ========= =========== =========== ============= =============== ==============
+Point              Input   cpu_s     time_points rejected    iterations    decision_errors mean_error_pct
+================== ======= ========= =========== =========== ============= =============== ==============
+tt                 -0.5 FS 1273      53312       19468       326371        0               0.0000
+tt                 +0.5 FS 1283      53607       20377       330590        0               0.0000
+ss_cold            -0.5 FS 1292      54956       21383       341077        0               0.0000
+ss_cold            +0.5 FS 1298      55088       21292       338435        1 (period 4)    0.0000
+ff_hot             0 FS    1251      51415       18444       325164        0               0.2232
+ff_hot             +0.5 FS 1260      51528       17830       322833        0               0.0000
+tt, samples 1 to 5 -0.5 FS 1147-1278 53406-53967 19267-19624 325455-327342 0               0.0000-0.3348
+tt, samples 1 to 5 +0.5 FS 1160-1246 54210-54734 19320-19617 328754-331536 0               0.1116-0.3348
+================== ======= ========= =========== =========== ============= =============== ==============
+
+Every run read dwa_errors = 0. The one decision error came in the fourth
+period after reset, while the integrators' common mode was still settling
+(design notes, 5.13). The iterations are about 13 % above those of the
+first cut's whole runs at tt (281,012 to 294,809).
+
 3.4 Phase timing and latch pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
