@@ -109,7 +109,13 @@ def main():
             ideal = (2 * latch - 6) / dcmean.UNITS * dcmean.ADDER_GAIN
             print(f"# threshold D{latch}: {bounds[0] * 1e3:.1f} mV to {bounds[1] * 1e3:.1f} mV"
                   f" (ideal {ideal * 1e3:.1f} mV), {bounds[2]} on the wrong side")
-    threshold_error, threshold_latch = dcmean.threshold_error_pct(ranges)
+    # A loop that only toggles the middle latch (3 and 4 at 0 FS) shows no
+    # outer threshold, so the figure is left out rather than read as 0.
+    outer = any(bounds is not None for latch, bounds in enumerate(ranges) if latch != dcmean.UNITS // 2)
+    if outer:
+        threshold_error, threshold_latch = dcmean.threshold_error_pct(ranges)
+    else:
+        print("# threshold: no outer latch decided both ways, so threshold_error_pct is not printed")
 
     # Figures
     codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
@@ -118,8 +124,9 @@ def main():
     print(f"code_mean = {sum(codes) / len(codes):.4f}")
     print(f"power_mw = {power:.4f}")
     print(f"decision_errors = {len(wrong)}")
-    print(f"threshold_error_pct = {threshold_error:.2f}")
-    print(f"threshold_worst_latch = {threshold_latch}")
+    if outer:
+        print(f"threshold_error_pct = {threshold_error:.2f}")
+        print(f"threshold_worst_latch = {threshold_latch}")
     print(f"dwa_errors = {report.errors}")
     print(f"dwa_unknowns = {report.unknowns}")
     print(f"dwa_use_spread = {report.use_spread}")

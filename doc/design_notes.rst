@@ -319,6 +319,17 @@ given.
     change, with the 2 ns clock bridge; scripts/dwa_trace.py now expects
     the clock edges 1 ps after the LCLK crossings.
 
+5.15 The whole circuit has less non-overlap than the check bench.
+    The clock generator's check bench loads P1 and P2 with 0.6 pF each and
+    reads 0.76 ns (ff_hot) to 1.26 ns (ss_cold) from P1 falling to P2
+    rising. In the latch record's whole runs P1 falls in about 70 ps and the
+    gaps between the mid-supply crossings are 0.38 ns at ff_hot, 0.47 ns at
+    tt and 0.63 ns at ss_cold (P1 to P2), and 0.39 ns, 0.48 ns and 0.65 ns
+    (P2 to P1). The phases still never overlap, but the rows
+    clock_nonoverlap_12 and clock_nonoverlap_21 judge the bench, whose load is
+    heavier than the circuit's. Neither the bench load nor the gap has been
+    changed yet, and the finding stands on the list of open items.
+
 6. Noise
 --------
 
