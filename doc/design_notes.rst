@@ -283,7 +283,15 @@ given.
     at ss_cold, and 4 um still made one there while the integrators' common
     mode settled after reset. With low-Vt pairs and 4 um no run read a
     decision error, at eight points over the four corners and at five more
-    with the final clock generator (Whole-circuit runs, Section 3.4).
+    with the final clock generator (Whole-circuit runs, Section 3.4). The
+    thresholds still act wide at ss_cold: in whole runs of commit 53b2f54
+    D5 separated the sums at 111 mV against its 76.9 mV tap and D1 at
+    -111 mV, 1.44 times their ideal values, against 1.02 to 1.05 at tt. So
+    the decisions at ss_cold miss by one code near the outer thresholds, and
+    the flash's thresholds stand on the list of open items. With 0.8 V of
+    input common mode the sum's common mode drops a little further, and the
+    CI run of commit 3be3cfa read 30 decisions two codes off at ss_cold,
+    +0.5 FS (threshold_error_pct 62 %), where no row holds decisions yet.
 
 5.12 A strobe that fell with the CLK rise narrowed the thresholds.
     Falling with the CLK rise, the strobe merged its precharge burst of
@@ -329,6 +337,14 @@ given.
     clock_nonoverlap_12 and clock_nonoverlap_21 judge the bench, whose load is
     heavier than the circuit's. Neither the bench load nor the gap has been
     changed yet, and the finding stands on the list of open items.
+
+5.16 The threshold figure stopped the bench at 0 FS.
+    The modulator bench first called the threshold estimate on every run,
+    and it raises when no outer latch decided both ways. At 0 FS the loop
+    at tt, ss_cold and ss_hot only alternates codes 3 and 4, so only the
+    middle latch toggles, and those runs failed in the first CI run of the
+    figure. The bench now prints threshold_error_pct only when an outer
+    latch toggled, and says so in a comment line when none did.
 
 6. Noise
 --------
