@@ -289,7 +289,7 @@ given.
     -111 mV, 1.44 times their ideal values, against 1.02 to 1.05 at tt. So
     the decisions at ss_cold miss by one code near the outer thresholds, and
     the flash's thresholds stand on the list of open items. With 0.8 V of
-    input common mode the sum's common mode drops a little further, and the
+    input common mode the sum's common mode sits about 13 mV lower, and the
     CI run of commit 3be3cfa read 30 decisions two codes off at ss_cold,
     +0.5 FS (threshold_error_pct 62 %), where no row holds decisions yet.
 

@@ -213,6 +213,9 @@ The table lists every finding with its coverage.
        rows decisions_in_circuit and decisions_in_circuit_mismatch.
      - run: no decision error in 36-period runs at 13 points over the four
        corners (Whole-circuit runs, Section 3.4), and one in the whole runs,
-       after reset at ss_cold (R3-1). In whole runs the in-circuit
-       non-overlap is 0.38 ns at ff_hot, below the check bench's figure, which
-       stands on the list of open items
+       after reset at ss_cold (R3-1). The CI run of commit 3be3cfa agrees,
+       and its run at ss_cold with 0.8 V input common mode, where no row
+       holds decisions, read 30. The thresholds act 1.44 times wide at
+       ss_cold, and in whole runs the in-circuit non-overlap is 0.38 ns at
+       ff_hot, below the check bench's figure. All three stand on the list
+       of open items
