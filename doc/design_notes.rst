@@ -260,7 +260,7 @@ given.
     strobe, P2 follows by the usual non-overlap, and P1's start and P2's end
     stay where they were. In a 12-period run at ss_cold the latches had
     decided about 0.6 ns after the strobe, while the integrator outputs still
-    drove the sum, and the project row strobe_lead holds the lead at 1.5 ns
+    drove the sum, and the project row strobe_lead holds that margin at 1.5 ns
     or more. P2 is about 1.8 ns shorter, which the settling budget of 20 ns
     from P2 rising leaves untouched. The clock generator gains ten devices
     and loses two.

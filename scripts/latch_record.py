@@ -140,7 +140,7 @@ def findings(outcomes):
         sentences.append(f"The last decision came at least {lead:.2f} ns before P1 fell and {reset:.2f} ns "
                          "before P2 rose.")
     else:
-        sentences.append(f"The last decision came after P1 fell or P2 rose (lead {lead:.2f} ns, reset "
+        sentences.append(f"The last decision came after P1 fell or P2 rose (to P1 {lead:.2f} ns, to P2 "
                          f"{reset:.2f} ns), so a latch decided on a released or reset sum.")
     return " ".join(sentences)
 
@@ -148,7 +148,7 @@ def findings(outcomes):
 def section(outcomes, commits):
     periods = {len(outcome[0].periods) for outcome in outcomes.values() if not isinstance(outcome, Exception)}
     header = ["Corner", "Input (FS)", "Decision (ps)", "Latch", "Margin (mV)", "Kick diff (mV)", "Kick CM (mV)",
-              "Lead (ns)", "Reset (ns)", "Hold (V)", "D changes", "Undecided", "CPU (s)"]
+              "To P1 (ns)", "To P2 (ns)", "Hold (V)", "D changes", "Undecided", "CPU (s)"]
     rows = [row(corner, dc_input, outcome) for (corner, dc_input), outcome in outcomes.items()]
     made = ", ".join(sorted(commits)) or "none"
     prose = [
@@ -160,7 +160,7 @@ def section(outcomes, commits):
         "latch clock (CK in the flash) crossing VDD/2 upwards. The table names the slowest latch and its margin, "
         "the differential sum less its tap difference 0.1 ns before CK rises, positive when the decision "
         "follows the taps. Kicks are the largest change of the differential sum and of its common mode from "
-        "0.1 ns before CK rises until the last latch has decided. Lead and reset run from the last decision "
+        "0.1 ns before CK rises until the last latch has decided. To P1 and to P2 run from the last decision "
         "to P1 falling and to P2 rising through VDD/2. Hold is the smallest abs(V(OA) - V(OB)) of any latch "
         "from the top of its regeneration until CK falls through VDD/2. D changes counts the periods in which a "
         "D output crossed VDD/2 more than once, or ended on the other side of its latch's decision, before "

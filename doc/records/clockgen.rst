@@ -98,11 +98,11 @@ figure at tt.
 4. How the results were produced
 --------------------------------
 
-``make clockgen-check`` runs benches/clockgen_check.sp through ``signoff sim``
-at the four corners; the table above comes from that run on the schematic
-of the commit that brought the strobe ahead of the end of P1. The project
-rows clock_nonoverlap_12 and clock_nonoverlap_21 hold both gaps to at least
-0.5 ns and strobe_lead holds the lead to at least 1.5 ns in every sign-off
-run.
+``make clockgen-check`` runs benches/clockgen_check.sp through ``signoff
+sim`` at the four corners; the table above comes from that run on the
+schematic of the commit that brought the strobe ahead of the end of P1. The
+project rows clock_nonoverlap_12 and clock_nonoverlap_21 hold both gaps to
+at least 0.5 ns and strobe_lead holds the strobe at least 1.5 ns ahead of P1
+falling in every sign-off run.
 
 Not run: mismatch, supply noise and a CLK duty cycle other than 50 %.

@@ -90,8 +90,8 @@ strobe_lead_ns                  2.54            2.31        1.57             2.4
 strobe_into_p2_ns               1.12            0.87        0.64             1.04     0.92
 ==============================  ==============  ==========  ===============  =======  =======
 
-The lead is shortest at ff_cold_rc_high, 0.07 ns above its limit, where the
-latches are also fastest.
+The strobe is closest to P1 falling at ff_cold_rc_high, 0.07 ns above its
+limit, where the latches are also fastest.
 
 The same run printed the figures below, which have no row. Loop gains and
 crossovers are given for P1 and P2.

@@ -163,6 +163,15 @@ inverter and pulled Q low for a moment. The NAND latch replaced it.
 The hysteresis of the SR latch load (a staircase run downwards) has not
 been run. The decision time at every corner is in Section 7.
 
+In the whole runs of Section 7, at ss_cold and ss_hot the slowest latch
+decided against its tap by up to 33 mV. At ss_cold, +0.5 FS, D5 (77 mV tap)
+decided low for a sum of 109.8 mV, so the code was 5 where the sum called
+for 6. Such one-code misses are the outer thresholds acting wide. The
+bench's decision_errors counts only misses of two codes or more, and
+threshold_error_pct reads the thresholds that the loop sees. The
+common-mode kick of 106 mV to 144 mV and the differential kick of up to
+48 mV at ss_cold are the mechanism of design notes 5.11.
+
 7. Latch timing
 ---------------
 
@@ -177,8 +186,8 @@ time runs from the latch clock (CK in the flash) crossing VDD/2 upwards. The
 table names the slowest latch and its margin, the differential sum less its
 tap difference 0.1 ns before CK rises, positive when the decision follows the
 taps. Kicks are the largest change of the differential sum and of its common
-mode from 0.1 ns before CK rises until the last latch has decided. Lead and
-reset run from the last decision to P1 falling and to P2 rising through VDD/2.
+mode from 0.1 ns before CK rises until the last latch has decided. To P1 and
+to P2 run from the last decision to P1 falling and to P2 rising through VDD/2.
 Hold is the smallest abs(V(OA) - V(OB)) of any latch from the top of its
 regeneration until CK falls through VDD/2. D changes counts the periods in
 which a D output crossed VDD/2 more than once, or ended on the other side of
@@ -187,28 +196,19 @@ decided when CK fell.
 
 The table gives the figures of each corner and input.
 
-=======  ==========  =============  =====  ===========  ==============  ============  =========  ==========  ========  =========  =========  =======
-Corner   Input (FS)  Decision (ps)  Latch  Margin (mV)  Kick diff (mV)  Kick CM (mV)  Lead (ns)  Reset (ns)  Hold (V)  D changes  Undecided  CPU (s)
-=======  ==========  =============  =====  ===========  ==============  ============  =========  ==========  ========  =========  =========  =======
-tt       -0.5        241            D2     +1.3         27.9            121           1.59       2.05        1.783     0          0          73
-tt       +0.5        241            D4     +1.6         27.2            122           1.59       2.05        1.784     0          0          77
-ss_cold  -0.5        264            D1     -28.2        42.0            106           1.89       2.51        1.687     0          0          76
-ss_cold  +0.5        451            D5     -32.6        48.1            110           1.70       2.32        1.686     0          0          79
-ss_hot   -0.5        357            D1     -11.8        29.4            122           2.08       2.67        1.689     0          0          65
-ss_hot   +0.5        438            D5     -12.3        29.5            123           2.01       2.60        1.689     0          0          64
-ff_hot   -0.5        261            D1     +10.0        20.5            143           1.34       1.72        1.882     0          0          93
-ff_hot   +0.5        228            D5     -10.1        20.8            144           1.38       1.76        1.882     0          0          89
-=======  ==========  =============  =====  ===========  ==============  ============  =========  ==========  ========  =========  =========  =======
+=======  ==========  =============  =====  ===========  ==============  ============  ==========  ==========  ========  =========  =========  =======
+Corner   Input (FS)  Decision (ps)  Latch  Margin (mV)  Kick diff (mV)  Kick CM (mV)  To P1 (ns)  To P2 (ns)  Hold (V)  D changes  Undecided  CPU (s)
+=======  ==========  =============  =====  ===========  ==============  ============  ==========  ==========  ========  =========  =========  =======
+tt       -0.5        241            D2     +1.3         27.9            121           1.59        2.05        1.783     0          0          73
+tt       +0.5        241            D4     +1.6         27.2            122           1.59        2.05        1.784     0          0          77
+ss_cold  -0.5        264            D1     -28.2        42.0            106           1.89        2.51        1.687     0          0          76
+ss_cold  +0.5        451            D5     -32.6        48.1            110           1.70        2.32        1.686     0          0          79
+ss_hot   -0.5        357            D1     -11.8        29.4            122           2.08        2.67        1.689     0          0          65
+ss_hot   +0.5        438            D5     -12.3        29.5            123           2.01        2.60        1.689     0          0          64
+ff_hot   -0.5        261            D1     +10.0        20.5            143           1.34        1.72        1.882     0          0          93
+ff_hot   +0.5        228            D5     -10.1        20.8            144           1.38        1.76        1.882     0          0          89
+=======  ==========  =============  =====  ===========  ==============  ============  ==========  ==========  ========  =========  =========  =======
 
 Every latch decided in every period, and no D output changed while its latch
 held. The last decision came at least 1.34 ns before P1 fell and 1.72 ns
 before P2 rose.
-
-At ss_cold and ss_hot the slowest latch decided against its tap by up to
-33 mV. At ss_cold, +0.5 FS, D5 (77 mV tap) decided low for a sum of
-109.8 mV, so the code was 5 where the sum called for 6. Such one-code misses
-are the outer thresholds acting wide. The bench's decision_errors counts
-only misses of two codes or more, and threshold_error_pct reads the
-thresholds that the loop sees. The common-mode kick of 106 mV to 144 mV and
-the differential kick of up to 48 mV at ss_cold are the mechanism of design
-notes 5.11.

@@ -91,7 +91,7 @@ The project's own rows hold the following.
 | dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 0.8 V | CI | met |
 | clock_nonoverlap_12 / clock_nonoverlap_21 (check bench) | 0.5 ns | 0.76 / 0.77 ns | ff_hot | CI | met on the bench; 0.38 ns in whole runs, open |
 | strobe_lead: strobe rising before P1 falls | 1.5 ns | 1.91 ns | ff_hot | CI | met |
-| crossed corners: settling, margins, start-up, non-overlap, strobe lead, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 0.74 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
+| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 0.74 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
 
 A whole-circuit run of 272 periods took 1139 to 1384 CPU seconds in the CI
 run (tt 1319 s to 1356 s), with the set-up that makes no wrong decision
