@@ -106,7 +106,7 @@ def main():
     ranges = dcmean.latch_thresholds([sums[position] for position in counted_periods], words)
     for latch, bounds in enumerate(ranges):
         if bounds is not None:
-            ideal = (2 * latch - 6) / dcmean.UNITS * dcmean.ADDER_GAIN
+            ideal = dcmean.threshold(latch, dcmean.ADDER_GAIN)
             print(f"# threshold D{latch}: {bounds[0] * 1e3:.1f} mV to {bounds[1] * 1e3:.1f} mV"
                   f" (ideal {ideal * 1e3:.1f} mV), {bounds[2]} on the wrong side")
     # A loop that only toggles the middle latch (3 and 4 at 0 FS) shows no

@@ -30,9 +30,14 @@ def mean_error_pct(codes, dc_input):
     return abs(float(np.mean([level(code) for code in codes])) - dc_input) * 100
 
 
+def threshold(latch, gain=1.0):
+    """Ideal threshold of latch 0 to 6, (2i - 6)/7 of the loop scale, times gain."""
+    return (2 * latch - 6) / UNITS * gain
+
+
 def ideal_code(loop_level):
-    """Code that ideal thresholds at (2i - 6)/7 give for a loop-scale level."""
-    return sum(1 for index in range(UNITS) if loop_level > (2 * index - 6) / UNITS)
+    """Code that the ideal thresholds give for a loop-scale level."""
+    return sum(1 for index in range(UNITS) if loop_level > threshold(index))
 
 
 def decision_errors(sums, codes, gain=ADDER_GAIN):
@@ -106,7 +111,7 @@ def threshold_error_pct(ranges, gain=ADDER_GAIN):
     for latch, bounds in enumerate(ranges):
         if bounds is None or latch == UNITS // 2:
             continue
-        ideal = (2 * latch - 6) / UNITS * gain
+        ideal = threshold(latch, gain)
         low, high, _ = bounds
         distance = 0.0 if low <= ideal <= high else min(abs(low - ideal), abs(high - ideal))
         error = distance / abs(ideal) * 100
