@@ -185,7 +185,13 @@ tt, samples 1 to 5 +0.5 FS 1160-1246 54210-54734 19320-19617 328754-331536 0    
 
 Every run read dwa_errors = 0. The one decision error came in the fourth
 period after reset, while the integrators' common mode was still settling
-(design notes, 5.13). The iterations are about 13 % above those of the
+(design notes, 5.13). In the CI run of commit 3be3cfa the 256 counted codes at
+tt hold no step of three codes or more (0 FS alternates 3 3 4 4, +0.5 FS
+runs on 4, 5 and 6). At ff_hot they hold 32 such steps at 0 FS (bursts of
+2 4 4 2 5 3 4) and 43 at +0.5 FS (4 7 3 7), each agreeing with the sum at
+the strobe, so the loop state itself swings there. The thresholds that the
+loop sees at ff_hot lie 15 % or more inside their taps, which raises the
+quantizer's gain; the model has not yet shown what that does to the SNDR. The iterations are about 13 % above those of the
 first cut's whole runs at tt (281,012 to 294,809).
 
 3.4 Phase timing and latch pairs
