@@ -346,6 +346,57 @@ given.
     figure. The bench now prints threshold_error_pct only when an outer
     latch toggled, and says so in a comment line when none did.
 
+5.17 Two other integrator resets brought the common mode back no better.
+    Reset ties both integrators' outputs to CMC, and the common mode then
+    overshoots after release (5.13). Two other resets were tried in short
+    runs of 36 periods (schematic, plain ngspice, circuits of commit
+    bf555af with the change). Shorting the two outputs with a transmission
+    gate and leaving the CMFB running made no decision error at ss_cold,
+    +0.5 FS, where the unchanged circuit made one in the same run. But the
+    first operating point leaves the CMFB's sense capacitors with an
+    arbitrary charge, so integrator 1's outputs sat at 0.10 V at ss_cold and
+    1.90 V at ff_hot through reset, and the sum's common mode stood at
+    0.82 V and 1.13 V at the first decisions. The circuit would start from
+    whatever the supply ramp leaves on those capacitors. Tying the outputs to
+    VCM and CMC to VBN, which charges the sense capacitors to the refresh
+    voltage, pulled the VCM tap down to 0.10 V at ss_cold and 0.23 V at tt,
+    because with CMC at VBN the sinks carry far more than the sources. That
+    run made two to four decision errors at ss_cold in the first periods
+    after release. Both were dropped, and the tie to CMC stays.
+
+5.18 Bottom plates shorted in pairs let the adder's common mode drift.
+    To make the sum's common mode independent of the integrators' output
+    common mode and of the input's, the adder's bottom plates were shorted in
+    pairs in P2 in place of being reset to VCM (short runs of 36 periods,
+    schematic, circuits of commit bf555af with the change). The floating
+    bottom plates then follow the top plates when these are reset to VCM,
+    so the sum's common mode keeps about 0.97 of its offset from one period
+    to the next and adds every step of the sources' common mode. It drifted
+    to 0.79 V at tt within 14 periods, the thresholds that the loop sees
+    opened to three times their taps, and 20 to 23 decisions a run were
+    wrong at every corner. The bottom plates stay reset to VCM.
+
+5.19 Signal gates behind the reference gates' resistors narrowed the spread in part.
+    Each latch's signal gates were put behind the same 50 kohm resistor as
+    its reference gates, and the reference capacitors were removed, so that
+    both pairs of a latch see only that latch's charge through equal
+    networks (same short runs, +0.5 FS). The thresholds that the loop sees
+    moved from 43 % to 31 % wide at ss_cold against the present latch in
+    the same runs, and were 8 % wide at ss_hot (15 % to 18 % in the whole
+    runs of the CI run of commit 3be3cfa), 13 % narrow at ff_hot (14 % with
+    the present latch) and 3 % off at tt (0 %). In that CI run the sum's
+    common mode before the strobe sat at 0.948 V at ff_hot, 0.922 V at tt
+    and ss_hot and 0.896 V at ss_cold, because the passive adder passes on
+    the integrators' output common mode. A higher sum common mode narrows
+    the thresholds, as the input common-mode points at ss_cold show (open
+    items, decisions-input-cm), so part of the ff_hot narrowing is likely
+    to come from the 48 mV offset. The run at ss_cold also made two gross
+    decision errors in the fourth and fifth periods after reset (code 7 for
+    a sum of 72 mV, code 0 for -75 mV), so the change was not kept. A latch whose threshold does not rest on the gm
+    ratio of two pairs (one pair fed through capacitors preset to the taps
+    in P2) would remove both causes, but needs P2 at the flash and a ladder
+    rescaled to the capacitive gain.
+
 6. Noise
 --------
 

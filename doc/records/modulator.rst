@@ -260,3 +260,67 @@ reltol 2e-3, tt, -0.5 FS            140.5   5292     1570     34053      2
 
 With xtrtol 7 the thermometer words themselves broke (0011110 at tt), so
 the latch regeneration, not only the hold, needs the tighter step.
+
+3.5 Step control and solver options on the present circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are short runs of 36 periods (12 settling, 24 counted) of
+the deck with the corner's models, plain ngspice runs of the schematic of
+commit bf555af. Eight ran at once on the 8 cores, so the iterations are the
+figure to compare; cpu_s is comparable only within one batch. The deck's
+own set-up is ``xtrtol=3`` with device bypass.
+
+The first batch looked at the latches' regeneration. With a small node
+capacitance the local truncation error of a latch's nodes is bounded by
+chgtol rather than by reltol, so the step control hardly sees their
+decision. Each latch got a probe in the testbench: a voltage-controlled
+source copying a differential voltage of the latch onto a 1 pF capacitor,
+whose charge the step control does weigh. The probes draw no current from
+the circuit.
+
+==================================== ======= ======== ======== ========== ===============
+Set-up, tt, +0.5 FS unless named     cpu_s   accepted rejected iterations decision_errors
+==================================== ======= ======== ======== ========== ===============
+xtrtol 3 (the deck)                  135.0   7134     2676     43705      0
+xtrtol 7                             94.8    4524     1263     28898      5
+xtrtol 7, probes on OA - OB          102.1   4923     1353     29925      2
+xtrtol 7, probes on OA - OB, Q - QB  103.0   4937     1385     30169      2
+xtrtol 7, the above and XA - XB      116.5   5631     1626     33473      3
+xtrtol 10, probes on OA - OB, Q - QB 78.6    3639     839      23262      15
+xtrtol 3, ss_cold, -0.5 FS           147.0   7197     2808     44687      0
+xtrtol 7, probes, ss_cold, -0.5 FS   105.5   5116     1513     30961      1
+==================================== ======= ======== ======== ========== ===============
+
+The first row ran alone before the batch. The probes did not bring the
+decisions right. After each wrong decision the loop took several periods
+to recover, so the codes at xtrtol 7 strayed as far as 3 3 7 7 7 where the
+deck alternates 5 and 6, and the count of decision errors understates the
+damage.
+
+The second batch tried to damp the trapezoidal rule's ringing on lightly
+loaded nodes (the LCLK node rings for six steps after each edge), with
+ngspice's cshunt option, which adds a capacitor from every node to ground,
+and with xmu below 0.5, which mixes backward Euler into the rule.
+
+==================================== ======= ======== ======== ========== =============== ==============
+Set-up                               cpu_s   accepted rejected iterations decision_errors mean_error_pct
+==================================== ======= ======== ======== ========== =============== ==============
+cshunt 1 fF, tt, +0.5 FS             154.7   7163     2650     42771      0               0.0000
+cshunt 5 fF, tt, +0.5 FS             160.0   7594     2877     43441      0               0.0000
+xmu 0.45, tt, +0.5 FS                156.5   7126     2676     44944      0               0.0000
+cshunt 1 fF, ss_cold, -0.5 FS        154.9   7166     2761     44155      0               0.0000
+xmu 0.45, ss_cold, -0.5 FS           152.5   7070     2583     43588      0               1.1905
+==================================== ======= ======== ======== ========== =============== ==============
+
+Neither saved iterations against the deck's set-up, so neither was kept.
+
+A time histogram of the accepted points of the deck at tt (+0.5 FS, 24
+periods) puts about 65 points of each period within 4 ns of the CLK rise and
+about 115 within 7 ns of the CLK fall, with steps of about 20 ps along
+every edge and under 1 ps after each co-simulation event. The edges follow
+one another (CLK buffer, P2 falling, the DAC gating, LCLK, SEL, P1 rising,
+and at the other edge the strobe, the latch decisions, P1 falling, the
+delay line, P2 rising and the precharge). By the trapezoidal rule's error
+estimate the step along an edge scales with its rise time, so the points an
+edge costs hardly depend on its speed. The run cost follows the number of
+separate edges a period, which the non-overlap and the phase order set.
