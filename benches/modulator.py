@@ -100,6 +100,10 @@ def main():
     for period in wrong[:10]:
         print(f"# decision: period {decided[period]}: code {counts[period]} for a sum of {sums[period] * 1e3:.1f} mV")
 
+    # Phase non-overlap at the circuit's own load, from reset release on
+    gap_12 = waveforms.nonoverlap(analog["time"], analog["xdut.p1"], analog["xdut.p2"], vdd / 2, release[0])
+    gap_21 = waveforms.nonoverlap(analog["time"], analog["xdut.p2"], analog["xdut.p1"], vdd / 2, release[0])
+
     # Thresholds as the loop sees them, over the counted periods
     counted_periods = [position for position, index in enumerate(decided) if index >= settle]
     words = [None if None in thermo[decided[position]] else thermo[decided[position]] for position in counted_periods]
@@ -127,6 +131,8 @@ def main():
     if outer:
         print(f"threshold_error_pct = {threshold_error:.2f}")
         print(f"threshold_worst_latch = {threshold_latch}")
+    print(f"nonoverlap_12_ns = {gap_12 * 1e9:.3f}")
+    print(f"nonoverlap_21_ns = {gap_21 * 1e9:.3f}")
     print(f"dwa_errors = {report.errors}")
     print(f"dwa_unknowns = {report.unknowns}")
     print(f"dwa_use_spread = {report.use_spread}")

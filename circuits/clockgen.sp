@@ -15,8 +15,8 @@ XMPCK2  ck     ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=
 * ----------------------------------------------------------------------------
 * Phase 1
 * ----------------------------------------------------------------------------
-* The window opens only once P2 has fallen at its own load, so the
-* non-overlap holds whatever the load on P2.
+* The window opens only once P2 has fallen at its own load and a delayed
+* copy of it has followed, so the non-overlap holds whatever the load on P2.
 * delay
 * P1 ends after the clock through four slow inverters, so well after the
 * CLK fall that fires the strobe. The latches then decide while the
@@ -36,10 +36,10 @@ XMPDL4  ckd    cd3    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.8  nf=1 ad=
 * as soon as ckb falls, so only the end of P1 waits for the delay.
 XMNW1A  n1     ckb    w1n    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1  $ two in series
 XMNW1C  w1n    ckd    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
-XMNW1B  n1     P2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNW1B  n1     p2x    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMPW1A  w1m    ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 XMPW1C  w1m    ckd    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
-XMPW1B  n1     P2     w1m    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
+XMPW1B  n1     p2x    w1m    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 
 * early pair
 XMNE1N  e1n    n1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
@@ -74,9 +74,9 @@ XMPD1B  P1B    l1t    VDD    VDD  sky130_fd_pr__pfet_01v8 W=20   L=0.15 nf=1 ad=
 * ----------------------------------------------------------------------------
 * window
 XMNW2A  n2     ck     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
-XMNW2B  n2     P1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNW2B  n2     p1x    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMPW2A  w2m    ck     VDD    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
-XMPW2B  n2     P1     w2m    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
+XMPW2B  n2     p1x    w2m    VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
 
 * early pair
 XMNE2N  e2n    n2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
@@ -107,9 +107,24 @@ XMND2B  P2B    l2t    VSS    VSS  sky130_fd_pr__nfet_01v8 W=8    L=0.15 nf=1 ad=
 XMPD2B  P2B    l2t    VDD    VDD  sky130_fd_pr__pfet_01v8 W=20   L=0.15 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1
 
 * ----------------------------------------------------------------------------
+* Non-overlap delay
+* ----------------------------------------------------------------------------
+* Each window waits for a copy of the other phase delayed by two slow
+* inverters, because the phase lines fall faster in the circuit than at the
+* check bench's load, and without the delay the gaps were 0.38 ns at ff_hot.
+XMNX1A  p2y    P2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPX1A  p2y    P2     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNX1B  p2x    p2y    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPX1B  p2x    p2y    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNX2A  p1y    P1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPX2A  p1y    P1     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNX2B  p1x    p1y    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPX2B  p1x    p1y    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+
+* ----------------------------------------------------------------------------
 * Logic clock and strobe
 * ----------------------------------------------------------------------------
-* LCLK is the phase 1 window itself, so it rises as P2 falls.
+* LCLK is the phase 1 window itself, so it rises just ahead of P1.
 XMNLK1  lk     n1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
 XMPLK1  lk     n1     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 XMNLK2  LCLK   lk     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
@@ -160,5 +175,9 @@ CW21 cd2  VSS 2f
 CW22 cd3  VSS 2f
 CW23 ckd  VSS 2f
 CW24 w1n  VSS 2f
+CW25 p1x  VSS 2f
+CW26 p1y  VSS 2f
+CW27 p2x  VSS 2f
+CW28 p2y  VSS 2f
 
 .ends clockgen

@@ -335,8 +335,12 @@ given.
     tt and 0.63 ns at ss_cold (P1 to P2), and 0.39 ns, 0.48 ns and 0.65 ns
     (P2 to P1). The phases still never overlap, but the rows
     clock_nonoverlap_12 and clock_nonoverlap_21 judge the bench, whose load is
-    heavier than the circuit's. Neither the bench load nor the gap has been
-    changed yet, and the finding stands on the list of open items.
+    heavier than the circuit's. Each phase window now waits for a copy of
+    the other phase delayed by two inverters of L = 0.5 um, which gives
+    1.16 ns to 1.83 ns at the bench and 0.77 ns (ff_hot) to 1.20 ns
+    (ss_hot) in short whole runs. The modulator bench measures both gaps
+    in every whole run, and two rows hold them at the circuit's own load.
+    The delay adds 5 % to 6 % to the iterations of a short whole run.
 
 5.16 The threshold figure stopped the bench at 0 FS.
     The modulator bench first called the threshold estimate on every run,

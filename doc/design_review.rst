@@ -16,7 +16,8 @@ of the plan added findings R2-1 and R2-2, and a review of the first landing
 simulator) added R3-1 to R3-5. R3-6 records the change of the phase timing
 that the decisions at +/-0.5 FS called for. The plan asks for such a change
 to be reviewed again before it is built, and it was built without that
-review, so its rows and runs are listed here for it. The last column says
+review, so its rows and runs are listed here for it. R3-7, the delay that
+widens the non-overlap in the whole circuit, was built the same way. The last column says
 whether the covering test or run has been run on the current design, and
 what it gave.
 
@@ -216,6 +217,17 @@ The table lists every finding with its coverage.
        after reset at ss_cold (R3-1). The CI run of commit 3be3cfa agrees,
        and its run at ss_cold with 0.8 V input common mode, where no row
        holds decisions, read 30. The thresholds act 1.44 times wide at
-       ss_cold, and in whole runs the in-circuit non-overlap is 0.38 ns at
-       ff_hot, below the check bench's figure. All three stand on the list
-       of open items
+       ss_cold, and in whole runs the in-circuit non-overlap was 0.38 ns at
+       ff_hot, below the check bench's figure (R3-7). The first two stand on
+       the list of open items
+   * - R3-7
+     - In whole runs P1 fell 0.38 ns before P2 rose at ff_hot (0.47 ns at
+       tt), below the 0.5 ns of the clock rows, which the check bench met
+       with 0.76 ns under its heavier 0.6 pF loads.
+     - medium
+     - Each phase window waits for a copy of the other phase delayed by two
+       inverters of L = 0.5 um (design notes, 5.15).
+     - Project rows clock_nonoverlap_12_in_circuit and
+       clock_nonoverlap_21_in_circuit on the modulator bench's own
+       measurement, at the points of dc_mean.
+     - run: 0.77 ns at ff_hot to 1.20 ns at ss_hot in 36-period runs

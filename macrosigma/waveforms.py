@@ -73,6 +73,37 @@ def rising_edges(time, values, threshold):
     return edges
 
 
+def falling_edges(time, values, threshold):
+    """Times at which the signal crosses threshold downward, interpolated."""
+    return rising_edges(time, -np.asarray(values), -threshold)
+
+
+def nonoverlap(time, first, second, threshold, start=0.0):
+    """Smallest gap from a fall of first to the next rise of second.
+
+    Every fall of first after start counts, and a fall while second is
+    still high counts as an overlap, with a negative gap back to the rise
+    of second before it. A fall that no rise of second follows ends the
+    record and is left out.
+    """
+    falls = [edge for edge in falling_edges(time, first, threshold) if edge > start]
+    rises = rising_edges(time, second, threshold)
+    gaps = []
+    for fall in falls:
+        if np.interp(fall, time, second) >= threshold:
+            before = [rise for rise in rises if rise <= fall]
+            if not before:
+                raise WaveformError(f"the second phase is high at {fall:.4g} s with no rise before it")
+            gaps.append(before[-1] - fall)
+            continue
+        after = [rise for rise in rises if rise > fall]
+        if after:
+            gaps.append(after[0] - fall)
+    if not gaps:
+        raise WaveformError("no fall of the first phase is followed by a rise of the second")
+    return min(gaps)
+
+
 def finite(value, name):
     if value is None or not math.isfinite(value):
         raise WaveformError(f"{name} is not a finite number")

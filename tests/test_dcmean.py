@@ -123,6 +123,55 @@ def test_logic_levels_and_edges():
     assert waveforms.rising_edges(time, 1.8 - ramp, 0.9) == []
 
 
+def phase(levels, vdd=1.8, edge=0.1e-9):
+    """Time and volts of a phase from (start, end) pairs of its high level,
+    with linear edges of the given length centred on each instant."""
+    points = [(0.0, 0.0)]
+    for start, end in levels:
+        points += [(start - edge / 2, 0.0), (start + edge / 2, vdd), (end - edge / 2, vdd), (end + edge / 2, 0.0)]
+    points.append((200e-9, 0.0))
+    return points
+
+
+def two_phases(first, second):
+    one, two = phase(first), phase(second)
+    time = np.array(sorted({t for t, _ in one} | {t for t, _ in two}))
+    return (time, np.interp(time, *zip(*one)), np.interp(time, *zip(*two)))
+
+
+def test_nonoverlap_known_gaps_in_both_orders():
+    # P1 falls at 30 ns and P2 rises at 30.5 ns, P2 falls at 61 ns and P1
+    # rises again at 63.5 ns
+    time, p1, p2 = two_phases([(1e-9, 30e-9), (63.5e-9, 92.5e-9)], [(30.5e-9, 61e-9), (93e-9, 123.5e-9)])
+    assert waveforms.nonoverlap(time, p1, p2, 0.9) == pytest.approx(0.5e-9, abs=1e-12)
+    assert waveforms.nonoverlap(time, p2, p1, 0.9) == pytest.approx(2.5e-9, abs=1e-12)
+
+
+def test_nonoverlap_takes_the_smallest_gap_wherever_it_falls():
+    early = two_phases([(1e-9, 30e-9), (63e-9, 92e-9)], [(30.3e-9, 61e-9), (92.8e-9, 123e-9)])
+    late = two_phases([(1e-9, 30e-9), (63e-9, 92e-9)], [(30.8e-9, 61e-9), (92.3e-9, 123e-9)])
+    assert waveforms.nonoverlap(*early, 0.9) == pytest.approx(0.3e-9, abs=1e-12)
+    assert waveforms.nonoverlap(*late, 0.9) == pytest.approx(0.3e-9, abs=1e-12)
+
+
+def test_nonoverlap_reads_an_overlap_as_negative():
+    time, p1, p2 = two_phases([(1e-9, 30e-9)], [(29.8e-9, 61e-9)])
+    assert waveforms.nonoverlap(time, p1, p2, 0.9) == pytest.approx(-0.2e-9, abs=1e-12)
+
+
+def test_nonoverlap_skips_falls_before_start():
+    time, p1, p2 = two_phases([(1e-9, 30e-9), (63e-9, 92e-9)], [(30.2e-9, 61e-9), (93e-9, 123e-9)])
+    assert waveforms.nonoverlap(time, p1, p2, 0.9, start=40e-9) == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_nonoverlap_fails_without_a_following_rise():
+    time, p1, p2 = two_phases([(1e-9, 30e-9)], [(0.5e-9, 0.6e-9)])
+    with pytest.raises(WaveformError):
+        waveforms.nonoverlap(time, p1, np.zeros_like(time), 0.9)
+    with pytest.raises(WaveformError):
+        waveforms.nonoverlap(time, p1, p2, 0.9, start=50e-9)
+
+
 # Decisions against the sum at the strobe
 
 GAIN = dcmean.ADDER_GAIN

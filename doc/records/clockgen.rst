@@ -13,8 +13,10 @@ The clock generator derives the two non-overlapping phases, their early
 is built from standard-Vt pfet_01v8 and nfet_01v8 logic at L = 0.15 um.
 
 Each phase starts from a NOR window. The phase 1 window is high while CLK is
-high and P2 is low, and the phase 2 window is high while CLK is low and P1 is
-low. The phase 1 window closes only when a copy of the inverted clock,
+high and a copy of P2 delayed by two inverters of L = 0.5 um is low, and the
+phase 2 window is high while CLK is low and a delayed copy of P1 is low. The
+delay widens the gaps in the circuit, whose phase lines carry less than the
+check bench's 0.6 pF and fall faster. The phase 1 window closes only when a copy of the inverted clock,
 delayed by four long-channel inverters (L = 0.8 um), has also risen, so P1
 ends about 2 ns after the CLK fall while it still starts with the CLK rise.
 The window feeds an inverter and a matched transmission gate, so the
@@ -24,8 +26,8 @@ gate delays. A weak cross-coupled inverter pair on each complementary node
 pair pulls the crossings together. Because each window waits for the other
 late phase to fall at its own load, the early phases can never overlap.
 
-LCLK is the buffered phase 1 window, so it rises as P2 falls and falls with
-the end of P1. STROBE is high while CLK and a late copy of P2 are both low.
+LCLK is the buffered phase 1 window, so it rises just ahead of P1 and falls
+with the end of P1. STROBE is high while CLK and a late copy of P2 are both low.
 It rises with the CLK fall, 1.9 ns to 2.9 ns before P1 falls, so the latches
 decide while the adder's bottom plates still hold the sum on the integrator
 outputs. It falls 0.7 ns to 1.1 ns into P2, so the charge that the latch
@@ -65,31 +67,31 @@ supply and the other rising above it. The table below holds the results of
 ======================== ======= ======= ======= =======
 Figure                   tt      ss_cold ss_hot  ff_hot
 ======================== ======= ======= ======= =======
-p1_rise_ns               2.03    2.63    2.56    1.71
-p1e_fall_ns              33.64   34.16   34.39   33.29
-p1_fall_ns               34.04   34.66   34.89   33.64
+p1_rise_ns               2.50    3.19    3.19    2.11
+p1e_fall_ns              33.64   34.16   34.40   33.29
+p1_fall_ns               34.04   34.66   34.90   33.64
 strobe_rise_ns           31.88   32.12   32.01   31.72
 strobe_lead_ns           2.16    2.54    2.88    1.91
-p2_rise_ns               34.97   35.92   36.05   34.40
-strobe_fall_ns           35.85   37.04   37.18   35.13
-strobe_high_ns           3.97    4.92    5.17    3.41
+p2_rise_ns               35.44   36.49   36.68   34.80
+strobe_fall_ns           36.31   37.61   37.81   35.53
+strobe_high_ns           4.43    5.49    5.80    3.81
 strobe_into_p2_ns        0.87    1.12    1.13    0.73
 p2e_fall_ns              63.19   63.34   63.39   63.09
 p2_fall_ns               63.59   63.84   63.89   63.44
-lclk_rise_ns             64.02   64.48   64.43   63.78
-nonoverlap_12_ns         0.93    1.26    1.16    0.76
-nonoverlap_21_ns         0.95    1.29    1.18    0.77
-early_gap_12_ns          0.63    0.88    0.78    0.50
-early_gap_21_ns          0.65    0.90    0.79    0.51
-strobe_idle_max_mv       0.6     0.5     6.2     0.6
-complement_skew_ps       24      62      32      31
-clockgen_power_uw        231     204     206     268
+lclk_rise_ns             64.49   65.05   65.06   64.18
+nonoverlap_12_ns         1.40    1.83    1.79    1.16
+nonoverlap_21_ns         1.41    1.85    1.81    1.17
+early_gap_12_ns          1.10    1.44    1.40    0.90
+early_gap_21_ns          1.11    1.47    1.42    0.91
+strobe_idle_max_mv       0.7     0.5     6.2     0.7
+complement_skew_ps       22      62      32      31
+clockgen_power_uw        232     205     207     270
 ======================== ======= ======= ======= =======
 
-Every phase ends one gate chain after the CLK edge that causes it, and the
-end of P1 and the start of P2 about 2 ns later still, so the edges sit
-1.7 ns to 4.4 ns later than the nominal times of the phase plan, and P2
-lasts about 1.8 ns less than it did with the strobe after P1E. The early phases fall 0.35 ns to 0.5 ns ahead
+Each phase rises once the other has fallen and two slow inverters have
+followed it, and P1 ends about 2 ns after the CLK fall, so P1 rises 2.1 ns to 3.2 ns after the
+CLK rise and P2 3.6 ns to 5.4 ns after the CLK fall. P1 lasts 31.5 ns to
+31.7 ns and P2 27.2 ns to 28.6 ns. The early phases fall 0.35 ns to 0.5 ns ahead
 of their late phases. strobe_lead_ns is the time from STROBE rising to P1
 falling. strobe_idle_max_mv is the highest STROBE level between two pulses.
 The power includes the charging of the bench loads, about 195 uW of the
@@ -100,9 +102,18 @@ figure at tt.
 
 ``make clockgen-check`` runs benches/clockgen_check.sp through ``signoff
 sim`` at the four corners; the table above comes from that run on the
-schematic of the commit that brought the strobe ahead of the end of P1. The
-project rows clock_nonoverlap_12 and clock_nonoverlap_21 hold both gaps to
-at least 0.5 ns and strobe_lead holds the strobe at least 1.5 ns ahead of P1
-falling in every sign-off run.
+schematic of the commit that added the non-overlap delay. The project rows
+clock_nonoverlap_12 and clock_nonoverlap_21 hold both gaps to at least
+0.5 ns and strobe_lead holds the strobe at least 1.5 ns ahead of P1 falling
+in every sign-off run.
+
+The phase lines in the whole circuit carry less than the bench's loads and
+fall faster, so the modulator bench reads the same gaps in every whole run,
+and the rows clock_nonoverlap_12_in_circuit and clock_nonoverlap_21_in_circuit
+hold them to at least 0.5 ns at the points of dc_mean. Before the delay the
+whole runs read 0.38 ns at ff_hot, 0.47 ns at tt and 0.62 ns at ss_cold
+(P1 to P2). In short runs of 36 periods with the delay (schematic, plain
+ngspice) they read 0.77 ns at ff_hot, 0.92 ns at tt, 1.16 ns at ss_cold and
+1.20 ns at ss_hot (P1 to P2), and 0.77 ns to 1.21 ns from P2 to P1.
 
 Not run: mismatch, supply noise and a CLK duty cycle other than 50 %.
