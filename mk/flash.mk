@@ -2,13 +2,16 @@
 # flash.mk    recorded runs and tests of the adder and flash
 # ============================================================================
 
-.PHONY: flash-corners flash-mismatch flash-test
+.PHONY: flash-corners flash-crossed flash-mismatch flash-test
 
-# Both runs take the models from $PDK_ROOT and rewrite their own section of
+# Every run takes the models from $PDK_ROOT and rewrites its own section of
 # doc/records/flash.rst, failures included.
 
 flash-corners:
 	$(PYTHON) scripts/flash_offset.py corners
+
+flash-crossed:
+	$(PYTHON) scripts/flash_offset.py crossed
 
 flash-mismatch:
 	$(PYTHON) scripts/flash_offset.py mismatch --seeds 20

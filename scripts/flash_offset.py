@@ -5,6 +5,7 @@
 """Runs benches/flash_check.sp in plain ngspice and records the results.
 
     flash_offset.py corners [--record FILE]
+    flash_offset.py crossed [--record FILE]
     flash_offset.py mismatch --seeds 20 [--record FILE]
 
 Models come from $PDK_ROOT. Runs go to build/flash_offset/, two at a time.
@@ -31,6 +32,16 @@ CORNERS = {
     "ss_cold": ("ss", "high", 1.7, -40),
     "ss_hot":  ("ss", "high", 1.7,  85),
     "ff_hot":  ("ff", "low",  1.9,  85),
+}
+
+# Crossed corners, copied from signoff/crossed.toml. Every one has equal
+# resistor and capacitor corners, so one passives entry serves.
+CROSSED = {
+    "ss_cold_rc_low":  ("ss", "low",  1.7, -40),
+    "ff_hot_1v7":      ("ff", "low",  1.7,  85),
+    "ff_cold_rc_high": ("ff", "high", 1.9, -40),
+    "sf_cold":         ("sf", "high", 1.7, -40),
+    "fs_cold":         ("fs", "high", 1.7, -40),
 }
 REFERENCES = {"vrefp": 1.4, "vrefn": 0.4}
 
@@ -65,10 +76,18 @@ def library_section(path, name):
             yield line
 
 
+def corner_values(corner):
+    """Process, passives, vdd and temperature of a locked or crossed corner."""
+    values = CORNERS.get(corner) or CROSSED.get(corner)
+    if values is None:
+        raise RunError(f"no corner named {corner}")
+    return values
+
+
 def model_lines(corner, seed=None):
     if "PDK_ROOT" not in os.environ:
         raise RunError("PDK_ROOT is not set")
-    process, passives, vdd, temp = CORNERS[corner]
+    process, passives, vdd, temp = corner_values(corner)
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     section = process + ("_mm" if seed is not None else "")
     text = "\n".join(library_section(library, section))
@@ -83,7 +102,7 @@ def model_lines(corner, seed=None):
 
 
 def corner_params(corner):
-    vdd = CORNERS[corner][2]
+    vdd = corner_values(corner)[2]
     return [f".param vdd={vdd}"] + [f".param {name}={value}" for name, value in REFERENCES.items()]
 
 
@@ -143,6 +162,40 @@ def offsets(levels):
     return [level - ideal_threshold(index) for index, level in enumerate(levels)]
 
 
+def staircase(deck_text):
+    """Lowest and highest V of the deck's staircase."""
+    values = {}
+    for name in ("ramp_start", "ramp_step", "ramp_count"):
+        found = re.search(rf"\b{name}=([-+]?\d+\.?\d*)(m?)\b", deck_text)
+        if not found:
+            raise RunError(f"the deck sets no {name}")
+        values[name] = float(found[1]) * (1e-3 if found[2] else 1)
+    return values["ramp_start"], values["ramp_start"] + values["ramp_step"] * values["ramp_count"]
+
+
+def threshold_faults(levels, span):
+    """Thresholds outside the staircase or out of order, in words."""
+    low, high = span
+    faults = [f"D{index} at {level:+.4f} V lies outside the staircase"
+              for index, level in enumerate(levels) if not low < level < high]
+    faults += [f"D{index + 1} ({levels[index + 1]:+.4f} V) is not above D{index} ({levels[index]:+.4f} V)"
+               for index in range(len(levels) - 1) if not levels[index + 1] > levels[index]]
+    return faults
+
+
+def scale(levels):
+    """Smallest and largest threshold over its ideal value, D3 left out."""
+    ratios = [level / ideal_threshold(index) for index, level in enumerate(levels) if index != 3]
+    return min(ratios), max(ratios)
+
+
+def worst_offset(levels):
+    """Latch with the largest offset magnitude, and that offset in V."""
+    values = offsets(levels)
+    index, _ = worst([abs(value) for value in values])
+    return index, values[index]
+
+
 def sigmas(samples):
     """Sample sigma of each latch's offset over the seeds (one list per seed)."""
     if len(samples) < 2:
@@ -193,22 +246,30 @@ def replace_section(record, title, text):
     record.write_text(new.rstrip() + "\n")
 
 
-def corners_section(results):
-    rows = []
+def corners_section(results, target, span):
+    rows, faults = [], []
     for corner, outcome in results.items():
         if isinstance(outcome, Exception):
-            rows.append([corner, "failed", "", "", "", "", str(outcome)])
+            rows.append([corner, "failed", "", "", "", "", "", str(outcome)])
             continue
         figures, levels = outcome
+        index, offset = worst_offset(levels)
+        smallest, largest = scale(levels)
         rows.append([corner, f"{figures['g_measured']:.4f}", f"{figures['weight_v1']:.3f}",
                      f"{figures['weight_v2']:.3f}", f"{figures['ladder_ua']:.1f}",
-                     f"{1e3 * max(abs(offset) for offset in offsets(levels)):.1f}",
+                     f"D{index} {1e3 * offset:+.1f}", f"{smallest:.2f} to {largest:.2f}",
                      " ".join(f"{level:+.4f}" for level in levels)])
-    header = ["Corner", "g", "Vo1 weight", "Vo2 weight", "Ladder (uA)", "Worst offset (mV of V)", "Thresholds D0 to D6 (V)"]
-    text = ("The table gives the figures of benches/flash_check.sp at each corner, without mismatch. "
+        faults += [f"{corner}: {fault}" for fault in threshold_faults(levels, span)]
+    header = ["Corner", "g", "Vo1 weight", "Vo2 weight", "Ladder (uA)", "Worst offset (mV of V)",
+              "Scale", "Thresholds D0 to D6 (V)"]
+    text = (f"``make {target}`` wrote this section from schematic runs of commit {revision()}. "
+            "The table gives the figures of benches/flash_check.sp at each corner, without mismatch. "
             "Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, "
-            "so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V.\n\n" + table(header, rows))
-    return text
+            "so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V. Scale is the smallest and "
+            "largest threshold over its ideal value, D3 left out.\n\n" + table(header, rows))
+    if faults:
+        text += "\n\nThese thresholds fail the staircase check: " + "; ".join(faults) + "."
+    return text, faults
 
 
 def revision():
@@ -268,19 +329,27 @@ def attempt(corner, seed=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("mode", choices=["corners", "mismatch"])
+    parser.add_argument("mode", choices=["corners", "crossed", "mismatch"])
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--record", type=Path, default=RECORD)
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(argv)
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        if options.mode == "corners":
-            outcomes = dict(zip(CORNERS, pool.map(attempt, CORNERS)))
+        if options.mode in ("corners", "crossed"):
+            names, title, target = {
+                "corners": (CORNERS, "3. Corners", "flash-corners"),
+                "crossed": (CROSSED, "8. Crossed corners", "flash-crossed"),
+            }[options.mode]
+            span = staircase(DECK.read_text())
+            outcomes = dict(zip(names, pool.map(attempt, names)))
             for corner, outcome in outcomes.items():
                 print(corner, "failed: " + str(outcome) if isinstance(outcome, Exception) else outcome[0])
-            replace_section(options.record, "3. Corners", corners_section(outcomes))
-            failed = [corner for corner, outcome in outcomes.items() if isinstance(outcome, Exception)]
+            text, faults = corners_section(outcomes, target, span)
+            for fault in faults:
+                print(fault)
+            replace_section(options.record, title, text)
+            failed = [corner for corner, outcome in outcomes.items() if isinstance(outcome, Exception)] + faults
         else:
             seeds = list(range(1, options.seeds + 1))
             outcomes = list(pool.map(lambda seed: attempt("tt", seed), seeds))
