@@ -146,11 +146,21 @@ def parse_figures(log):
     return figures
 
 
+def missing_reason(figures, index):
+    """Why the deck printed no threshold for one latch, from its measures."""
+    if figures.get(f"start{index}", 0) > 0.9:
+        return f"D{index} high from the first step"
+    if f"up{index}" not in figures:
+        return f"D{index} never rose"
+    return f"D{index} fell back after rising"
+
+
 def thresholds(figures):
     """The seven thresholds referred to V; a missing one fails the run."""
     missing = [index for index in range(LATCHES) if f"threshold_{index}" not in figures]
     if missing:
-        raise RunError(f"no threshold for latch {', '.join(map(str, missing))}")
+        reasons = ", ".join(missing_reason(figures, index) for index in missing)
+        raise RunError(f"no threshold for latch {', '.join(map(str, missing))} ({reasons})")
     return [figures[f"threshold_{index}"] for index in range(LATCHES)]
 
 
