@@ -19,16 +19,18 @@ lie 2, 4 and 6 units apart, symmetric about VCM. Because 2/52 V equals
 carry about 9 pF of MIM capacitance and every threshold tap about 3.6 pF.
 
 Each latch is a StrongARM comparator with a signal pair and a reference pair
-of nfet_01v8 (W = 6.4 um, L = 0.5 um, the same gate area as 3.2 um by 1 um)
-on one clocked tail. XA and XB have no precharge devices of their own,
+of low-Vt nfet_01v8_lvt (W = 6.4 um, L = 0.5 um, the same gate area as 3.2 um
+by 1 um) on one clocked tail. The low-Vt pairs keep about twice the overdrive
+of standard ones at ss_cold, where the sum sits near 0.85 V. XA and XB have no precharge devices of their own,
 because both are pulled to 0 V at the end of every decision and come up
 alike through the regeneration nfets. A falling output sets its side of an
 SR latch of two NAND gates, of which QB's also takes RST_N. OA and OB each
 drive the bottom nfet of a stack, whose drain sits at VSS while the core
 precharges, so their load hardly follows the state that the SR latch holds.
-Each reference gate sits behind about 50 kohm and a MIM capacitor of 4 um by
-4 um, so its common mode drops with the gate charge drawn at the strobe as
-the sum nodes do. A latch has 21 MOSFETs.
+Each reference gate sits behind about 50 kohm (res_high_po, W = 0.5 um,
+L = 75 um) and a MIM capacitor of 4 um by 4 um, so its common mode drops with
+the gate charge drawn at the strobe as the sum nodes do. A latch has 21
+MOSFETs, as before the change to low-Vt pairs.
 
 The flash gates STROBE with RST_N in one buffer (a NAND and an inverter of
 16 um pfet) that clocks the seven cores, so the flash has 153 MOSFETs.
@@ -56,24 +58,25 @@ Q is high when (INP - INN) > (REFP - REFN). The latch's STROBE port clocks
 its core directly, and its RST_N port sets Q low and QB high only while the
 core is in precharge. Inside the flash the core clock is STROBE gated by
 RST_N, so at the flash ports D0 to D6 are low while RST_N is low, whatever
-STROBE does. The latches precharge while STROBE is low. STROBE must fall
-inside P2, because the precharge kicks charge onto the sum nodes and only
-the adder reset in P2 removes it. The testbench lets STROBE fall 3 ns after
-P2 rises, as the clock generator does.
+STROBE does. The latches precharge while STROBE is low. STROBE rises ahead
+of the end of P1, so the latches decide while the adder's bottom plates still
+hold the sum. It must fall inside P2, because the precharge kicks charge onto
+the sum nodes and only the adder reset in P2 removes it. The testbench raises
+STROBE 2 ns before P1 falls and lets it fall about 1 ns after P2 rises.
 
 3. Corners
 ----------
 
-The table gives the figures of benches/flash_check.sp at each corner, without mismatch. Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V.
+``make flash-corners`` wrote this section from schematic runs of commit e003581. The table gives the figures of benches/flash_check.sp at each corner, without mismatch. Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V. Scale is the smallest and largest threshold over its ideal value, D3 left out.
 
-=======  ======  ==========  ==========  ===========  ======================  =======================================================
-Corner   g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Thresholds D0 to D6 (V)
-=======  ======  ==========  ==========  ===========  ======================  =======================================================
-tt       0.1331  3.968       1.987       18.2         81.1                    -0.7840 -0.5280 -0.2800 +0.0000 +0.2720 +0.5280 +0.7760
-ss_cold  0.1341  3.969       1.985       16.7         70.9                    -0.9280 -0.6400 -0.3440 -0.0080 +0.3280 +0.6240 +0.9120
-ss_hot   0.1343  3.969       1.986       15.9         34.3                    -0.8800 -0.5920 -0.3200 -0.0080 +0.3040 +0.5840 +0.8640
-ff_hot   0.1317  3.964       1.984       20.3         153.1                   -0.7200 -0.4880 -0.2480 +0.0080 +0.2480 +0.4640 +0.7040
-=======  ======  ==========  ==========  ===========  ======================  =======================================================
+=======  ======  ==========  ==========  ===========  ======================  ============  ========================================================================
+Corner   g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Scale         Thresholds D0 to D6 (V)
+=======  ======  ==========  ==========  ===========  ======================  ============  ========================================================================
+tt       0.1334  3.958       1.982       17.9         D6 +78.9                1.08 to 1.18  -0.9280 -0.6320 -0.3360 +0.0000 +0.3360 +0.6400 +0.9360
+ss_cold  failed                                                                             no threshold for latch 0, 6 (D0 high from the first step, D6 never rose)
+ss_hot   failed                                                                             no threshold for latch 0 (D0 fell back after rising)
+ff_hot   0.1319  3.959       1.981       20.1         D0 +25.1                0.97 to 1.01  -0.8320 -0.5600 -0.2800 +0.0000 +0.2880 +0.5600 +0.8320
+=======  ======  ==========  ==========  ===========  ======================  ============  ========================================================================
 
 4. Mismatch
 -----------
@@ -212,3 +215,18 @@ ff_hot   +0.5        228            D5     -10.1        20.8            144     
 Every latch decided in every period, and no D output changed while its latch
 held. The last decision came at least 1.34 ns before P1 fell and 1.72 ns
 before P2 rose.
+
+8. Crossed corners
+------------------
+
+``make flash-crossed`` wrote this section from schematic runs of commit e003581. The table gives the figures of benches/flash_check.sp at each corner, without mismatch. Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V. Scale is the smallest and largest threshold over its ideal value, D3 left out.
+
+===============  ======  ==========  ==========  ===========  ======================  ============  ==============================================================================================================================================
+Corner           g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Scale         Thresholds D0 to D6 (V)
+===============  ======  ==========  ==========  ===========  ======================  ============  ==============================================================================================================================================
+ss_cold_rc_low   0.1320  3.950       1.976       21.7         D5 +156.6               1.12 to 1.34  -0.9600 -0.6800 -0.3760 -0.0080 +0.3840 +0.7280 +0.9680
+ff_hot_1v7       0.1319  3.956       1.978       20.1         D5 +28.6                1.01 to 1.09  -0.8640 -0.5920 -0.3040 +0.0000 +0.3120 +0.6000 +0.8720
+ff_cold_rc_high  0.1345  3.964       1.985       16.0         D0 -102.9               1.10 to 1.18  -0.9600 -0.6560 -0.3360 +0.0000 +0.3360 +0.6560 +0.9440
+sf_cold          failed                                                                             no threshold for latch 0, 1, 2, 5 (D0 fell back after rising, D1 fell back after rising, D2 fell back after rising, D5 fell back after rising)
+fs_cold          failed                                                                             no threshold for latch 0 (D0 fell back after rising)
+===============  ======  ==========  ==========  ===========  ======================  ============  ==============================================================================================================================================
