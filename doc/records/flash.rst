@@ -125,14 +125,57 @@ slow decisions at ff_hot (Section 6).
 6. Open defects
 ---------------
 
-Sections 3 to 6 describe the flash before the strobe moved ahead of the end
-of P1 and the latches got low-Vt input pairs (design notes, 5.10 and 5.11).
-The flash bench has not been rerun on the present latch. Section 7 holds
-whole-run figures of the present one.
+Sections 3, 4 and 8 hold runs of the present flash, in which the strobe
+rises ahead of the end of P1 and the latches have low-Vt input pairs (design
+notes, 5.10 and 5.11), and Section 7 holds its whole-run figures. The probe,
+the capacitor values and the strobe timing discussed after the staircase
+results below, and Section 5, are of the earlier latch with standard-Vt
+pairs.
 
-The thresholds of Section 3 scale with the corner, from 0.82 of the ideal
-values at ff_hot to 1.20 at ss_cold, while D3 stays within 8 mV of zero. At
-tt they lie within 10 %. The probe below was run at tt with V fixed at 1.0 V,
+The table gives the thresholds over their ideal values at every locked and
+crossed corner, from the schematic runs of ``make flash-corners`` and ``make
+flash-crossed`` at commit e003581. Scale runs from the smallest to the largest
+ratio, D3 left out, and the worst latch is the one furthest from its ideal
+threshold in V. A latch marked with an asterisk fell back after its first
+rise, so the bench printed no threshold for it, and its first rise (the up
+measure in the run's log) stands in.
+
+===============  =======  ===================  ===========  ================  ===========
+Corner           Set      Scale                Worst latch  Offset (mV of V)  Within 10 %
+===============  =======  ===================  ===========  ================  ===========
+tt               locked   1.08 to 1.18         D6           +78.9             no
+ss_cold          locked   1.41 to over 1.52    D6           over +451         no
+ss_hot           locked   1.20 to 1.34         D0*          -182.9            no
+ff_hot           locked   0.97 to 1.01         D0           +25.1             yes
+ss_cold_rc_low   crossed  1.12 to 1.34         D5           +156.6            no
+ff_hot_1v7       crossed  1.01 to 1.09         D5           +28.6             yes
+ff_cold_rc_high  crossed  1.10 to 1.18         D0           -102.9            no
+sf_cold          crossed  1.32 to 1.54*        D0*          -286.9            no
+fs_cold          crossed  1.18* to 1.32        D6           +238.9            no
+===============  =======  ===================  ===========  ================  ===========
+
+Only ff_hot and ff_hot_1v7 lie within 10 %. On the earlier latch (the
+corner record of commit 39b60a9) the spread ran from 0.82 at ff_hot to 1.20
+at ss_cold, so the low-Vt pairs moved every corner wider, by about 0.15 at
+ff_hot, 0.2 at tt and 0.3 at ss_cold. Slow nfets at -40 C are the worst case.
+At ss_cold D6 never rose on the staircase, which ends at +1.308 V, and D0 was
+already high on its first step at -1.3 V, fell back and rose for good at
+-1.152 V. Neither enters the scale. D3 stays within 8 mV of zero at every
+corner. The error is not a pure scale, because the inner thresholds D2 and D4
+lie furthest out as a fraction (1.18 at tt), although their offsets in V
+are the smallest of the six (50 mV at tt).
+
+At ss_hot, sf_cold and fs_cold some outputs fell back after their first rise
+(D0 at ss_hot and fs_cold, D0, D1, D2 and D5 at sf_cold), so those runs are
+recorded as failed in Sections 3 and 8. Copies of the ss_hot and sf_cold
+decks of commit e003581 that also wrote the D outputs (a schematic probe, not
+a make target) show the decisions alternating over a band of the staircase
+before they settle high. The band is 24 mV of V for D0 at ss_hot, and at
+sf_cold 72 mV for D0, 32 mV for D1 and D5 and 16 mV for D2, about 10 mV at the
+latch input at most. The simulation has no noise, so at these corners a
+decision depends on the one before it. The cause has not been traced.
+
+On the earlier latch, a probe was run at tt with V fixed at 1.0 V,
 above the ideal D6 threshold. Within 0.1 ns of the core clock rising, the
 differential sum falls from 132 mV to 107 mV and its common mode by 70 mV,
 while D6's reference pair falls from 115.5 mV to 104 mV and its common mode by
@@ -143,7 +186,7 @@ and so the gm of the reference pairs against the signal pairs. At 6.5 um the
 spread was 1.32 at tt and more than 1.5 at ss_cold (D0 and D6 outside the
 +/-1.3 V staircase), at 4.5 um 1.01 to 1.10 at tt and 1.20 to 1.30 at
 ss_cold, at 3.5 um 0.79 at tt and 1.0 at ss_cold, read on a 16 mV staircase.
-No single value holds every corner within 10 %. A likely cure is to place
+No single value held every corner within 10 %. A likely cure is to place
 each latch's signal gates behind the same resistor and capacitor as its
 reference gates, so that every gate of a latch sees only that latch's charge.
 That capacitance loads the adder and lowers g, so the ladder would have to be
