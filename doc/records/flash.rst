@@ -81,23 +81,23 @@ ff_hot   0.1319  3.959       1.981       20.1         D0 +25.1                0.
 4. Mismatch
 -----------
 
-``make flash-mismatch`` wrote this section from schematic runs of commit a72d3a9. The thresholds of 18 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1331.
+``make flash-mismatch`` wrote this section from schematic runs of commit bb477c1. The thresholds of 14 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1334.
 
 =====  =====================  ===============  =========================
 Latch  Mean offset (mV of V)  Sigma (mV of V)  Sigma at latch input (mV)
 =====  =====================  ===============  =========================
-D0     +72.7                  41.1             5.47
-D1     +23.9                  33.1             4.40
-D2     -3.2                   51.9             6.91
-D3     -24.9                  34.0             4.53
-D4     -10.6                  43.0             5.72
-D5     -42.1                  42.3             5.62
-D6     -86.0                  38.1             5.07
+D0     -92.6                  59.1             7.88
+D1     -81.7                  91.7             12.24
+D2     -39.4                  86.4             11.52
+D3     +25.1                  76.0             10.13
+D4     +49.1                  87.3             11.65
+D5     +77.7                  77.0             10.27
+D6     +72.0                  83.8             11.18
 =====  =====================  ===============  =========================
 
-The largest sigma is that of D2, 51.9 mV of V. The residue line of a 256-code mean, 4 (LSB/2 + 3 sigma) / 256, is then 4.67 mV, over its 3.7 mV budget.
+The largest sigma is that of D1, 91.7 mV of V. The residue line of a 256-code mean, 4 (LSB/2 + 3 sigma) / 256, is then 6.53 mV, over its 3.7 mV budget.
 
-These seeds failed and are left out of the sigmas: seed 17 (ngspice exited with -15 in build/flash_offset/tt_seed17), seed 18 (ngspice exited with -15 in build/flash_offset/tt_seed18).
+These seeds failed and are left out of the sigmas: seed 2 (no threshold for latch 0, 1 (D0 high from the first step, D1 fell back after rising)), seed 10 (no threshold for latch 6 (D6 fell back after rising)), seed 11 (no threshold for latch 5 (D5 fell back after rising)), seed 14 (no threshold for latch 0 (D0 fell back after rising)), seed 15 (no threshold for latch 5 (D5 fell back after rising)), seed 16 (no threshold for latch 0 (D0 fell back after rising)).
 
 5. Simulation cost
 ------------------
@@ -167,7 +167,11 @@ are the smallest of the six (50 mV at tt).
 
 At ss_hot, sf_cold and fs_cold some outputs fell back after their first rise
 (D0 at ss_hot and fs_cold, D0, D1, D2 and D5 at sf_cold), so those runs are
-recorded as failed in Sections 3 and 8. Copies of the ss_hot and sf_cold
+recorded as failed in Sections 3 and 8. Under mismatch at tt, 6 of the 20
+seeds of ``make flash-mismatch`` failed in the same way or had D0 high from
+the first step, and the sigmas of Section 4 leave them out. Those sigmas
+(59 mV to 92 mV of V) are 1.4 to 2.8 times those that the same target gave
+for the earlier latch at commit a72d3a9 (33 mV to 52 mV of V). Copies of the ss_hot and sf_cold
 decks of commit e003581 that also wrote the D outputs (a schematic probe, not
 a make target) show the decisions alternating over a band of the staircase
 before they settle high. The band is 24 mV of V for D0 at ss_hot, and at
