@@ -19,16 +19,18 @@ lie 2, 4 and 6 units apart, symmetric about VCM. Because 2/52 V equals
 carry about 9 pF of MIM capacitance and every threshold tap about 3.6 pF.
 
 Each latch is a StrongARM comparator with a signal pair and a reference pair
-of nfet_01v8 (W = 6.4 um, L = 0.5 um, the same gate area as 3.2 um by 1 um)
-on one clocked tail. XA and XB have no precharge devices of their own,
+of low-Vt nfet_01v8_lvt (W = 6.4 um, L = 0.5 um, the same gate area as 3.2 um
+by 1 um) on one clocked tail. The low-Vt pairs keep about twice the overdrive
+of standard ones at ss_cold, where the sum sits near 0.85 V. XA and XB have no precharge devices of their own,
 because both are pulled to 0 V at the end of every decision and come up
 alike through the regeneration nfets. A falling output sets its side of an
 SR latch of two NAND gates, of which QB's also takes RST_N. OA and OB each
 drive the bottom nfet of a stack, whose drain sits at VSS while the core
 precharges, so their load hardly follows the state that the SR latch holds.
-Each reference gate sits behind about 50 kohm and a MIM capacitor of 4 um by
-4 um, so its common mode drops with the gate charge drawn at the strobe as
-the sum nodes do. A latch has 21 MOSFETs.
+Each reference gate sits behind about 50 kohm (res_high_po, W = 0.5 um,
+L = 75 um) and a MIM capacitor of 4 um by 4 um, so its common mode drops with
+the gate charge drawn at the strobe as the sum nodes do. A latch has 21
+MOSFETs, as before the change to low-Vt pairs.
 
 The flash gates STROBE with RST_N in one buffer (a NAND and an inverter of
 16 um pfet) that clocks the seven cores, so the flash has 153 MOSFETs.
@@ -56,45 +58,46 @@ Q is high when (INP - INN) > (REFP - REFN). The latch's STROBE port clocks
 its core directly, and its RST_N port sets Q low and QB high only while the
 core is in precharge. Inside the flash the core clock is STROBE gated by
 RST_N, so at the flash ports D0 to D6 are low while RST_N is low, whatever
-STROBE does. The latches precharge while STROBE is low. STROBE must fall
-inside P2, because the precharge kicks charge onto the sum nodes and only
-the adder reset in P2 removes it. The testbench lets STROBE fall 3 ns after
-P2 rises, as the clock generator does.
+STROBE does. The latches precharge while STROBE is low. STROBE rises ahead
+of the end of P1, so the latches decide while the adder's bottom plates still
+hold the sum. It must fall inside P2, because the precharge kicks charge onto
+the sum nodes and only the adder reset in P2 removes it. The testbench raises
+STROBE 2 ns before P1 falls and lets it fall about 1 ns after P2 rises.
 
 3. Corners
 ----------
 
-The table gives the figures of benches/flash_check.sp at each corner, without mismatch. Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V.
+``make flash-corners`` wrote this section from schematic runs of commit e003581. The table gives the figures of benches/flash_check.sp at each corner, without mismatch. Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V. Scale is the smallest and largest threshold over its ideal value, D3 left out.
 
-=======  ======  ==========  ==========  ===========  ======================  =======================================================
-Corner   g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Thresholds D0 to D6 (V)
-=======  ======  ==========  ==========  ===========  ======================  =======================================================
-tt       0.1331  3.968       1.987       18.2         81.1                    -0.7840 -0.5280 -0.2800 +0.0000 +0.2720 +0.5280 +0.7760
-ss_cold  0.1341  3.969       1.985       16.7         70.9                    -0.9280 -0.6400 -0.3440 -0.0080 +0.3280 +0.6240 +0.9120
-ss_hot   0.1343  3.969       1.986       15.9         34.3                    -0.8800 -0.5920 -0.3200 -0.0080 +0.3040 +0.5840 +0.8640
-ff_hot   0.1317  3.964       1.984       20.3         153.1                   -0.7200 -0.4880 -0.2480 +0.0080 +0.2480 +0.4640 +0.7040
-=======  ======  ==========  ==========  ===========  ======================  =======================================================
+=======  ======  ==========  ==========  ===========  ======================  ============  ========================================================================
+Corner   g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Scale         Thresholds D0 to D6 (V)
+=======  ======  ==========  ==========  ===========  ======================  ============  ========================================================================
+tt       0.1334  3.958       1.982       17.9         D6 +78.9                1.08 to 1.18  -0.9280 -0.6320 -0.3360 +0.0000 +0.3360 +0.6400 +0.9360
+ss_cold  failed                                                                             no threshold for latch 0, 6 (D0 high from the first step, D6 never rose)
+ss_hot   failed                                                                             no threshold for latch 0 (D0 fell back after rising)
+ff_hot   0.1319  3.959       1.981       20.1         D0 +25.1                0.97 to 1.01  -0.8320 -0.5600 -0.2800 +0.0000 +0.2880 +0.5600 +0.8320
+=======  ======  ==========  ==========  ===========  ======================  ============  ========================================================================
 
 4. Mismatch
 -----------
 
-``make flash-mismatch`` wrote this section from schematic runs of commit a72d3a9. The thresholds of 18 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1331.
+``make flash-mismatch`` wrote this section from schematic runs of commit bb477c1. The thresholds of 14 seeds of the kit's mismatch models (tt_mm, 27 C, 1.8 V) give the sigmas below. The latch input is referred through the mean adder gain g = 0.1334.
 
 =====  =====================  ===============  =========================
 Latch  Mean offset (mV of V)  Sigma (mV of V)  Sigma at latch input (mV)
 =====  =====================  ===============  =========================
-D0     +72.7                  41.1             5.47
-D1     +23.9                  33.1             4.40
-D2     -3.2                   51.9             6.91
-D3     -24.9                  34.0             4.53
-D4     -10.6                  43.0             5.72
-D5     -42.1                  42.3             5.62
-D6     -86.0                  38.1             5.07
+D0     -92.6                  59.1             7.88
+D1     -81.7                  91.7             12.24
+D2     -39.4                  86.4             11.52
+D3     +25.1                  76.0             10.13
+D4     +49.1                  87.3             11.65
+D5     +77.7                  77.0             10.27
+D6     +72.0                  83.8             11.18
 =====  =====================  ===============  =========================
 
-The largest sigma is that of D2, 51.9 mV of V. The residue line of a 256-code mean, 4 (LSB/2 + 3 sigma) / 256, is then 4.67 mV, over its 3.7 mV budget.
+The largest sigma is that of D1, 91.7 mV of V. The residue line of a 256-code mean, 4 (LSB/2 + 3 sigma) / 256, is then 6.53 mV, over its 3.7 mV budget.
 
-These seeds failed and are left out of the sigmas: seed 17 (ngspice exited with -15 in build/flash_offset/tt_seed17), seed 18 (ngspice exited with -15 in build/flash_offset/tt_seed18).
+These seeds failed and are left out of the sigmas: seed 2 (no threshold for latch 0, 1 (D0 high from the first step, D1 fell back after rising)), seed 10 (no threshold for latch 6 (D6 fell back after rising)), seed 11 (no threshold for latch 5 (D5 fell back after rising)), seed 14 (no threshold for latch 0 (D0 fell back after rising)), seed 15 (no threshold for latch 5 (D5 fell back after rising)), seed 16 (no threshold for latch 0 (D0 fell back after rising)).
 
 5. Simulation cost
 ------------------
@@ -122,14 +125,61 @@ slow decisions at ff_hot (Section 6).
 6. Open defects
 ---------------
 
-Sections 3 to 6 describe the flash before the strobe moved ahead of the end
-of P1 and the latches got low-Vt input pairs (design notes, 5.10 and 5.11).
-The flash bench has not been rerun on the present latch. Section 7 holds
-whole-run figures of the present one.
+Sections 3, 4 and 8 hold runs of the present flash, in which the strobe
+rises ahead of the end of P1 and the latches have low-Vt input pairs (design
+notes, 5.10 and 5.11), and Section 7 holds its whole-run figures. The probe,
+the capacitor values and the strobe timing discussed after the staircase
+results below, and Section 5, are of the earlier latch with standard-Vt
+pairs.
 
-The thresholds of Section 3 scale with the corner, from 0.82 of the ideal
-values at ff_hot to 1.20 at ss_cold, while D3 stays within 8 mV of zero. At
-tt they lie within 10 %. The probe below was run at tt with V fixed at 1.0 V,
+The table gives the thresholds over their ideal values at every locked and
+crossed corner, from the schematic runs of ``make flash-corners`` and ``make
+flash-crossed`` at commit e003581. Scale runs from the smallest to the largest
+ratio, D3 left out, and the worst latch is the one furthest from its ideal
+threshold in V. A latch marked with an asterisk fell back after its first
+rise, so the bench printed no threshold for it, and its first rise (the up
+measure in the run's log) stands in.
+
+===============  =======  ===================  ===========  ================  ===========
+Corner           Set      Scale                Worst latch  Offset (mV of V)  Within 10 %
+===============  =======  ===================  ===========  ================  ===========
+tt               locked   1.08 to 1.18         D6           +78.9             no
+ss_cold          locked   1.41 to over 1.52    D6           over +451         no
+ss_hot           locked   1.20 to 1.34         D0*          -182.9            no
+ff_hot           locked   0.97 to 1.01         D0           +25.1             yes
+ss_cold_rc_low   crossed  1.12 to 1.34         D5           +156.6            no
+ff_hot_1v7       crossed  1.01 to 1.09         D5           +28.6             yes
+ff_cold_rc_high  crossed  1.10 to 1.18         D0           -102.9            no
+sf_cold          crossed  1.32 to 1.54*        D0*          -286.9            no
+fs_cold          crossed  1.18* to 1.32        D6           +238.9            no
+===============  =======  ===================  ===========  ================  ===========
+
+Only ff_hot and ff_hot_1v7 lie within 10 %. On the earlier latch (the
+corner record of commit 39b60a9) the spread ran from 0.82 at ff_hot to 1.20
+at ss_cold, so the low-Vt pairs moved every corner wider, by about 0.15 at
+ff_hot, 0.2 at tt and 0.3 at ss_cold. Slow nfets at -40 C are the worst case.
+At ss_cold D6 never rose on the staircase, which ends at +1.308 V, and D0 was
+already high on its first step at -1.3 V, fell back and rose for good at
+-1.152 V. Neither enters the scale. D3 stays within 8 mV of zero at every
+corner. The error is not a pure scale, because the inner thresholds D2 and D4
+lie furthest out as a fraction (1.18 at tt), although their offsets in V
+are the smallest of the six (50 mV at tt).
+
+At ss_hot, sf_cold and fs_cold some outputs fell back after their first rise
+(D0 at ss_hot and fs_cold, D0, D1, D2 and D5 at sf_cold), so those runs are
+recorded as failed in Sections 3 and 8. Under mismatch at tt, 6 of the 20
+seeds of ``make flash-mismatch`` failed in the same way or had D0 high from
+the first step, and the sigmas of Section 4 leave them out. Those sigmas
+(59 mV to 92 mV of V) are 1.4 to 2.8 times those that the same target gave
+for the earlier latch at commit a72d3a9 (33 mV to 52 mV of V). Copies of the ss_hot and sf_cold
+decks of commit e003581 that also wrote the D outputs (a schematic probe, not
+a make target) show the decisions alternating over a band of the staircase
+before they settle high. The band is 24 mV of V for D0 at ss_hot, and at
+sf_cold 72 mV for D0, 32 mV for D1 and D5 and 16 mV for D2, about 10 mV at the
+latch input at most. The simulation has no noise, so at these corners a
+decision depends on the one before it. The cause has not been traced.
+
+On the earlier latch, a probe was run at tt with V fixed at 1.0 V,
 above the ideal D6 threshold. Within 0.1 ns of the core clock rising, the
 differential sum falls from 132 mV to 107 mV and its common mode by 70 mV,
 while D6's reference pair falls from 115.5 mV to 104 mV and its common mode by
@@ -140,7 +190,7 @@ and so the gm of the reference pairs against the signal pairs. At 6.5 um the
 spread was 1.32 at tt and more than 1.5 at ss_cold (D0 and D6 outside the
 +/-1.3 V staircase), at 4.5 um 1.01 to 1.10 at tt and 1.20 to 1.30 at
 ss_cold, at 3.5 um 0.79 at tt and 1.0 at ss_cold, read on a 16 mV staircase.
-No single value holds every corner within 10 %. A likely cure is to place
+No single value held every corner within 10 %. A likely cure is to place
 each latch's signal gates behind the same resistor and capacitor as its
 reference gates, so that every gate of a latch sees only that latch's charge.
 That capacitance loads the adder and lowers g, so the ladder would have to be
@@ -212,3 +262,18 @@ ff_hot   +0.5        228            D5     -10.1        20.8            144     
 Every latch decided in every period, and no D output changed while its latch
 held. The last decision came at least 1.34 ns before P1 fell and 1.72 ns
 before P2 rose.
+
+8. Crossed corners
+------------------
+
+``make flash-crossed`` wrote this section from schematic runs of commit e003581. The table gives the figures of benches/flash_check.sp at each corner, without mismatch. Thresholds are referred to the unscaled loop value V and found on a staircase of 8 mV a period, so each is known to 4 mV. The ideal thresholds are (2i - 6)/7 V. Scale is the smallest and largest threshold over its ideal value, D3 left out.
+
+===============  ======  ==========  ==========  ===========  ======================  ============  ==============================================================================================================================================
+Corner           g       Vo1 weight  Vo2 weight  Ladder (uA)  Worst offset (mV of V)  Scale         Thresholds D0 to D6 (V)
+===============  ======  ==========  ==========  ===========  ======================  ============  ==============================================================================================================================================
+ss_cold_rc_low   0.1320  3.950       1.976       21.7         D5 +156.6               1.12 to 1.34  -0.9600 -0.6800 -0.3760 -0.0080 +0.3840 +0.7280 +0.9680
+ff_hot_1v7       0.1319  3.956       1.978       20.1         D5 +28.6                1.01 to 1.09  -0.8640 -0.5920 -0.3040 +0.0000 +0.3120 +0.6000 +0.8720
+ff_cold_rc_high  0.1345  3.964       1.985       16.0         D0 -102.9               1.10 to 1.18  -0.9600 -0.6560 -0.3360 +0.0000 +0.3360 +0.6560 +0.9440
+sf_cold          failed                                                                             no threshold for latch 0, 1, 2, 5 (D0 fell back after rising, D1 fell back after rising, D2 fell back after rising, D5 fell back after rising)
+fs_cold          failed                                                                             no threshold for latch 0 (D0 fell back after rising)
+===============  ======  ==========  ==========  ===========  ======================  ============  ==============================================================================================================================================
