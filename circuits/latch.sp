@@ -17,9 +17,10 @@ XM0  TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32
 * pairs, so a common-mode gap between the sum and the reference gates moves
 * it by about the gap over the overdrive. At ss_cold, with the sum near
 * 0.85 V, low-Vt pairs start the decision with about 0.2 V of overdrive and
-* standard ones with about 0.1 V (vth 0.62 V against 0.73 V). In whole runs
-* at ss_cold they removed the decisions two codes off the sum, although the
-* flash bench reads their thresholds wider at every corner.
+* standard ones with about 0.1 V (vth 0.62 V against 0.73 V). In a short
+* whole run at ss_cold, -0.5 FS, they made no decision two codes off the sum
+* where standard pairs made one, although the flash bench reads their
+* thresholds wider at every corner.
 XM1A XA INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1 $ 3.2 um2 per device sets the offset, L = 0.5 for speed
 XM1B XB INN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
 XM2A XA GREFN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.5 nf=2 ad=0.93 as=1.86 pd=7.56 ps=13.96 mult=1
