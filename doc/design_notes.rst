@@ -313,7 +313,9 @@ given.
     No other period of the whole runs at tt, ss_cold and ff_hot (both signs
     of 0.5 FS and 0 FS at ff_hot) made a decision error. A reset that leaves
     the outputs at VCM, or a flash whose thresholds do not follow the sum's
-    common mode, would remove it; neither is built yet.
+    common mode, would remove it; neither is built yet. With the non-overlap
+    delay of 5.15 the CI run of commit b9186a0 read the mirror case at
+    -0.5 FS as well (code 6 for a sum of +38.3 mV in the fourth period).
 
 5.14 The logic's clock bridge carries no delay.
     The 2 ns of logic delay stood in every input bridge, so the pointer's

@@ -66,7 +66,7 @@ The table lists every finding with its coverage.
      - The whole-circuit run must stay under 3 CPU minutes, and the CI budget
        counts runs as signoff expands them.
      - The modulator bench prints cpu_s and time_points.
-     - run, not met: 14 to 19 CPU minutes a run against 3 and a CI run of 91 minutes, see doc/records/modulator.rst
+     - run, not met: 14 to 19 CPU minutes a run against 3 and a CI run of 91 minutes, see Whole-circuit runs
    * - DR-5
      - Adder units of 50 fF leave about 7 fF of latch input, so the latch
        offset reaches 8 mV sigma against a 36 mV threshold step.
@@ -74,7 +74,7 @@ The table lists every finding with its coverage.
      - Adder unit equal to the DAC unit, latch sigma at most 4 mV, and a
        residue line in the DC budget.
      - ``make flash-mismatch``, then dc_mean_mismatch.
-     - run, not met: latch sigma 4.4 mV to 6.9 mV at the latch input and a residue line of 4.67 mV against 3.7 mV (doc/records/flash.rst); dc_mean_mismatch met in CI (0.78 % FS worst)
+     - run, not met: latch sigma 4.4 mV to 6.9 mV at the latch input and a residue line of 4.67 mV against 3.7 mV (Adder and flash quantizer); dc_mean_mismatch met in CI (0.78 % FS worst)
    * - DR-6
      - Integrating the OTA density over the band alone misses the sampled
        white noise, the drawn capacitance overstates Cu at ff_hot, and
@@ -121,7 +121,7 @@ The table lists every finding with its coverage.
        output, reset of the latches and the logic with RST_N.
      - The modulator bench counts dwa_errors and dwa_unknowns in every
        period, with the flash latches started at mid-rail.
-     - run: dwa_errors and dwa_unknowns read 0 in whole runs at tt, ss_cold and ff_hot, and the trace of the logic's inputs (doc/records/dwa_trace.rst) shows one clock edge for every LCLK crossing after reset at ss_cold and ff_hot; the rows dwa_in_circuit and dwa_in_circuit_mismatch hold it at every corner and sample in CI
+     - run: dwa_errors and dwa_unknowns read 0 in whole runs at tt, ss_cold and ff_hot, and the trace of the logic's inputs (Input edges of the DWA logic) shows one clock edge for every LCLK crossing after reset at ss_cold and ff_hot; the rows dwa_in_circuit and dwa_in_circuit_mismatch hold it at every corner and sample in CI
    * - R2-1
      - The flash gives D[0:6] and the logic takes thermo[6:0]. Connected by
        position the ones start at the wrong end, a unit is used twice and
@@ -161,7 +161,10 @@ The table lists every finding with its coverage.
        strobe ahead of the end of P1 (R3-6) whole runs at tt, ss_cold and
        ff_hot and in five tt mismatch samples made one decision error, in the
        fourth period after reset at ss_cold, +0.5 FS (design notes, 5.13), so
-       decisions_in_circuit stays on the list of open items
+       decisions_in_circuit stays on the list of open items. The CI run of
+       commit b9186a0 read the same at -0.5 FS, and ngspice's own set-up
+       gave means one code count apart from the deck's at ff_hot, 0 FS
+       (Whole-circuit runs, Section 3.6)
    * - R3-2
      - A whole run cost 14 to 19 CPU minutes with the flipping set-up and CI
        took 91 of its 120 minutes.
@@ -169,10 +172,12 @@ The table lists every finding with its coverage.
      - Device bypass, single-device switches where one device passes the
        voltage, ``.ci/run`` prints the CPU and wall time of each sign-off run.
      - cpu_s, time_points, rejected_points and iterations of every modulator
-       run; doc/records/modulator.rst, Section 3.
-     - run, not met: a tt run takes about 1150 s to 1300 s with the right
-       set-up against the 600 s aimed at, and looser tolerances made wrong
-       decisions again on the new timing (Whole-circuit runs, Section 3)
+       run; Whole-circuit runs, Section 3.
+     - run, not met: a tt run takes 1258 s to 1282 s with the right set-up
+       in the CI run of commit b9186a0 against the 600 s aimed at, CI took
+       110 minutes on 8 cores, and looser tolerances, also with probes that
+       make the step control weigh each latch, made wrong decisions again
+       (Whole-circuit runs, Sections 3.4 and 3.5)
    * - R3-3
      - dwa_in_circuit covered tt and ss_cold only, and the check counted a
        pointer slip at ff_hot and in a mismatch sample.
@@ -180,7 +185,7 @@ The table lists every finding with its coverage.
      - The row at every corner and sample, and a diagnostic run that traces
        every input edge the logic receives against the LCLK crossings.
      - dwa_in_circuit and dwa_in_circuit_mismatch; ``make dwa-trace``
-       (doc/records/dwa_trace.rst).
+       (Input edges of the DWA logic).
      - run: with ``xtrtol=3`` the whole runs at ff_hot and ss_cold (0 FS)
        read 0 DWA errors, and every crossing after reset reached the logic
        as one edge with 30 ns of setup and hold
@@ -230,4 +235,5 @@ The table lists every finding with its coverage.
      - Project rows clock_nonoverlap_12_in_circuit and
        clock_nonoverlap_21_in_circuit on the modulator bench's own
        measurement, at the points of dc_mean.
-     - run: 0.77 ns at ff_hot to 1.20 ns at ss_hot in 36-period runs
+     - run, met: 0.76 ns (ff_hot) to 1.21 ns in the whole runs of the CI run
+       of commit b9186a0

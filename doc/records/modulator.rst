@@ -324,3 +324,25 @@ delay line, P2 rising and the precharge). By the trapezoidal rule's error
 estimate the step along an edge scales with its rise time, so the points an
 edge costs hardly depend on its speed. The run cost follows the number of
 separate edges a period, which the non-overlap and the phase order set.
+
+3.6 Set-up against ngspice's own choice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Whole runs of 272 periods with ngspice's own choice for a circuit with
+XSPICE devices (xtrtol 1, no device bypass, MODULATOR_REFERENCE=1) were
+started through ``signoff sim`` at tt (-0.5, 0 and +0.5 FS), ss_cold
+(-0.5 and +0.5 FS), ff_hot (0 and +0.5 FS) and ss_hot (+0.5 FS), on the
+circuit of commit 3be3cfa. Ten simulations then shared the 8 cores, and
+seven of the eight runs stopped at the bench's 45-minute limit, so only
+ss_hot finished. tt and ff_hot at 0 FS were rerun as plain ngspice runs of
+the bench, and the deck's own set-up at the same three points as well.
+The record Modulator set-up against ngspice's own choice holds the
+comparison. The other CI points,
+and the circuit with the non-overlap delay, have no reference run.
+
+Both set-ups made no decision error at the three points. At tt, 0 FS and
+ss_hot, +0.5 FS their means agree. At ff_hot, 0 FS the deck's mean read
+0.2232 % FS and the reference's 0.1116 % FS, so the code sums differ by
+one count in 256, more than the 0.05 % FS allowed, and the deck's set-up
+does not stand there. The reference runs took 1.46 to 1.51 times the deck's
+CPU time and 1.41 to 1.44 times its iterations.

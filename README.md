@@ -54,12 +54,12 @@ The table lists them.
 
 Every figure below comes from the schematic netlists (no layout is extracted
 yet). "CI" in the Run column is the clean-clone run of `.ci/run` on commit
-3be3cfa (`make check`, 8 cores), which ended SIGNOFF OPEN for
+b9186a0 (`make check`, 8 cores), which ended SIGNOFF OPEN for
 signoff/macrosigma.toml (every failing item on signoff/pending, both planted
 faults caught) and SIGNOFF PASS for signoff/crossed.toml ("crossed"). It
-took 100 minutes for macrosigma (40,600 CPU seconds) and 3 for crossed
-(1,180 CPU seconds). Worst means the worst value over the corners and points
-that the row names.
+took 106 minutes for macrosigma (41,200 CPU seconds), 3 for crossed (1,260
+CPU seconds) and 110 minutes in all. Worst means the worst value over the
+corners and points that the row names.
 
 The specification's rows stand as follows.
 
@@ -67,7 +67,7 @@ The specification's rows stand as follows.
 |---|---|---|---|---|---|
 | dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.00 % FS | tt, every input | CI | met |
 | dc_mean: every corner | 1 % FS | 0.22 % FS | ff_hot, 0 FS | CI | met |
-| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.45 % FS | sample 1, 0 FS | CI | met |
+| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.45 % FS | sample 1, -0.5 FS | CI | met |
 | power at tt, 1.8 V, 27 C | 4 mW | 2.22 mW | tt, 0 FS | CI | met |
 | noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.8 uVrms | ff_hot | CI | met (stretch 35 met) |
 | settling of integrator 1 to 0.1 % | 20 ns | 13.2 ns | ss_cold | CI | met (layout row open) |
@@ -82,30 +82,39 @@ The project's own rows hold the following.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 1 | ss_cold, +0.5 FS, fourth period after reset | CI | not met, open (0 at every other point) |
+| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 1 | ss_cold, -0.5 and +0.5 FS, fourth period after reset | CI | not met, open (0 at the other ten points) |
 | decisions_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
 | dwa_in_circuit: periods with a wrong DWA selection, every corner | 0 | 0 | every point | CI | met |
 | dwa_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
 | settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.5 ns | ss_cold, 1.0 V | CI | met |
 | phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | CI | met |
 | dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 0.8 V | CI | met |
-| clock_nonoverlap_12 / clock_nonoverlap_21 (check bench) | 0.5 ns | 0.76 / 0.77 ns | ff_hot | CI | met on the bench; 0.38 ns in whole runs, open |
+| clock_nonoverlap_12 / clock_nonoverlap_21 (check bench) | 0.5 ns | 1.16 / 1.17 ns | ff_hot | CI | met |
+| clock_nonoverlap_12_in_circuit / clock_nonoverlap_21_in_circuit (whole runs) | 0.5 ns | 0.76 / 0.77 ns | ff_hot | CI | met |
 | strobe_lead: strobe rising before P1 falls | 1.5 ns | 1.91 ns | ff_hot | CI | met |
-| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 0.74 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
+| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 1.07 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high, ff_hot_1v7 | crossed | met (SIGNOFF PASS) |
 
-A whole-circuit run of 272 periods took 1139 to 1384 CPU seconds in the CI
-run (tt 1319 s to 1356 s), with the set-up that makes no wrong decision
-(cpu_s, printed by every modulator run), against 600 s aimed at and the
-3 CPU minutes of the plan's first budget. doc/records/modulator.rst says
-what was tried. The modulator bench also prints threshold_error_pct, a lower
-bound on how far the thresholds that the loop sees lie from their taps. In
-the CI run it read 2.3 % to 4.7 % at tt, 15 % to 16 % at ff_hot (narrow),
-15 % to 18 % at ss_hot, 44 % at ss_cold (wide), up to 62 % at ss_cold with
-0.8 V input common mode, and up to 34 % in the mismatch samples, so the
-flash's thresholds stand on the list of open items. The run at ss_cold,
-+0.5 FS and 0.8 V input common mode, which the row dc_mean_input_cm judges
-on its mean only, read 30 decisions two codes off the sum (1 at 1.0 V). No
-row holds decisions at those points yet, and they stand on the same list.
+A whole-circuit run of 272 periods took 1189 to 1417 CPU seconds in the CI
+run (tt 1258 s to 1282 s), with the deck's set-up (xtrtol 3 and device
+bypass), against 600 s aimed at and the 3 CPU minutes of the plan's first
+budget. Whole-circuit runs, Section 3, says what was tried. Against
+ngspice's own set-up (xtrtol 1, no bypass) the deck's matched at tt, 0 FS
+and ss_hot, +0.5 FS, and its mean at ff_hot, 0 FS differed by one code
+count in 256 (0.11 % FS, over the 0.05 % FS allowed), on the circuit of
+commit 3be3cfa (Modulator set-up against ngspice's own choice).
+
+The modulator bench also prints threshold_error_pct, a lower bound on how
+far the thresholds that the loop sees lie from their taps. In the CI run it
+read 2.6 % to 3.8 % at tt, 14 % to 16 % at ff_hot (narrow), 15 % to 17 % at
+ss_hot, 46 % at ss_cold (wide), 57 % at ss_cold with 0.8 V input common
+mode, and up to 19 % in the mismatch samples. At the flash bench, whose sum
+sits at 0.9 V, the thresholds lie 0.97 to 1.54 times their ideal values over
+the locked and crossed corners (Adder and flash quantizer, Sections 3, 6 and
+8), so the flash's thresholds stand on the list of open items. The run at
+ss_cold, +0.5 FS and 0.8 V input common mode, which the row
+dc_mean_input_cm judges on its mean only, read 30 decisions two codes off
+the sum (1 at 1.0 V). No row holds decisions at those points yet, and they
+stand on the same list.
 
 ## 3. Getting started
 
