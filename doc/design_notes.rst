@@ -403,6 +403,16 @@ given.
     in P2) would remove both causes, but needs P2 at the flash and a ladder
     rescaled to the capacitive gain.
 
+5.20 A slow window pull-up never raised P1.
+    Before the delay inverters of 5.15, the non-overlap was to be widened
+    without new switching nodes, by giving each window's series pfet (the
+    one gated by the other phase) L = 0.8 um or 1.5 um at W = 1 um. At the
+    check deck (tt, ss_cold and ff_hot) P1 never rose. The early pair's weak
+    cross-coupled keepers hold the old state, and the window node, now
+    driven by a weak pfet through the transmission gate of the pair, could
+    not overturn them. The delay went into two inverters ahead of each
+    window instead, and the window devices stayed as they were.
+
 6. Noise
 --------
 

@@ -194,6 +194,15 @@ loop sees at ff_hot lie 15 % or more inside their taps, which raises the
 quantizer's gain; the model has not yet shown what that does to the SNDR. The iterations are about 13 % above those of the
 first cut's whole runs at tt (281,012 to 294,809).
 
+In the CI run of commit b9186a0 (with the non-overlap delay of design notes,
+5.15) the 256 counted codes at tt again hold no step of three codes or more
+(0 FS alternates 3 3 4 4, +0.5 FS runs on 4, 5 and 6, -0.5 FS on 1, 2 and
+3). At ff_hot they hold 28 such steps at 0 FS (3 5 2 4 4 2 5) and 48 at
++0.5 FS (4 7 3 7, 4 7 4 5), with no decision error. At ss_cold, +0.5 FS the
+first periods after reset read 5 7 1 7 7 6 4 5, where the 1 is the decision
+error of design notes, 5.13, and the counted codes hold no such step. A tt
+run took 1258 s to 1282 s and every run 1189 s to 1417 s.
+
 3.4 Phase timing and latch pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

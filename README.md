@@ -96,8 +96,8 @@ The project's own rows hold the following.
 
 A whole-circuit run of 272 periods took 1189 to 1417 CPU seconds in the CI
 run (tt 1258 s to 1282 s), with the deck's set-up (xtrtol 3 and device
-bypass), against 600 s aimed at and the 3 CPU minutes of the plan's first
-budget. Whole-circuit runs, Section 3, says what was tried. Against
+bypass), against the plan's budget of 7 CPU minutes (420 s, with 4 the
+aim) and the 600 s aimed at for tt, so the budget is not met. Whole-circuit runs, Section 3, says what was tried. Against
 ngspice's own set-up (xtrtol 1, no bypass) the deck's matched at tt, 0 FS
 and ss_hot, +0.5 FS, and its mean at ff_hot, 0 FS differed by one code
 count in 256 (0.11 % FS, over the 0.05 % FS allowed), on the circuit of
