@@ -50,13 +50,26 @@ signoff: setup rtl
 	signoff run $(CONFIG) -j $(JOBS)
 
 # everything that CI runs; the open items are printed whatever the verdict,
-# with the wall and CPU time of each sign-off run (user and system time
-# include the simulators that signoff starts)
+# with the core count and the wall and CPU time of each sign-off run (user
+# and system time include the simulators that signoff starts). The smaller
+# configurations run one bench at a time beside the main one, so their work
+# fills the cores that the main run's last whole-circuit round leaves idle.
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 check: setup rtl test
-	@status=0; \
-	for config in $(CONFIGS); do \
-	    TIMEFORMAT="sign-off time of $$config: wall %1R s, CPU %1U s user + %1S s system"; \
-	    time signoff run $$config -j $(JOBS) || status=$$?; \
+	@echo "cores: $$(nproc), sign-off jobs: $(JOBS)"
+	@mkdir -p build/check
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    log=build/check/$$(basename $$config .toml).log; \
+	    ( TIMEFORMAT="sign-off time of $$config: wall %1R s, CPU %1U s user + %1S s system"; \
+	      time signoff run $$config -j 1 ) > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; \
+	TIMEFORMAT="sign-off time of $(CONFIG): wall %1R s, CPU %1U s user + %1S s system"; \
+	time signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=$$?; \
+	    cat $${entry#*:}; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
