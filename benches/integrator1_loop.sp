@@ -5,6 +5,7 @@ integrator1_loop: loop gain of the first integrator in both phases
 
 .include ../circuits/bias.sp
 .include ../circuits/integrator1.sp
+.include drive.sp
 
 .param vin_cm=0.9
 .param tclk=62.5n
@@ -65,19 +66,18 @@ Rrst   rsts   RST_N 50
 * P2 ends on a step from 0 to +0.5 V, where a common-mode error of the CMFB
 * shows most.
 Vsel  sels  0 DC 0 PWL(0 0 220.3n 0 220.5n {vdd} 282.8n {vdd} 283.0n 0 345.3n 0 345.5n {vdd} 407.8n {vdd} 408.0n 0 470.3n 0 470.5n {vdd} 532.8n {vdd} 533.0n 0 595.3n 0 595.5n {vdd} 657.8n {vdd} 658.0n 0 720.3n 0 720.5n {vdd} 782.8n {vdd} 783.0n 0 845.3n 0 845.5n {vdd} 970.3n {vdd} 970.5n 0)
-Rs0   sels  SEL0  50
-Rs1   sels  SEL1  50
-Rs2   sels  SEL2  50
-Rs3   sels  SEL3  50
-Rs4   sels  SEL4  50
-Rs5   sels  SEL5  50
-Rs6   sels  SEL6  50
+xdrv  sels  P2 upd upbd dnd dnbd drive
+Rup   upd   UP    50
+Rupb  upbd  UPB   50
+Rdn   dnd   DN    50
+Rdnb  dnbd  DNB   50
 
 * ----------------------------------------------------------------------------
 * device under test and its load
 * ----------------------------------------------------------------------------
 xbias VDD 0 VBP VBPC VBN VBNC bias
-xdut  VDD 0 VINP VINN VREFP VREFN VCM VCMI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
+xdut  VDD 0 VINP VINN VREFP VREFN VCM VCMI UP UP UP UP UP UP UP UPB UPB UPB UPB UPB UPB UPB
++ DN DN DN DN DN DN DN DNB DNB DNB DNB DNB DNB DNB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB RST_N OUTP OUTN VBP VBPC VBN VBNC integrator1
 xcs2  VDD 0 OUTP OUTN VCM VCMI P1 P1B P1E P1EB P2 P2B sampling_branch
 xadd  VDD 0 OUTP OUTN VCM P1 P1B P2 P2B adder_branch4

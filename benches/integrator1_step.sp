@@ -5,6 +5,7 @@ integrator1_step: settling of the first integrator after a full-scale DAC step
 
 .include ../circuits/bias.sp
 .include ../circuits/integrator1.sp
+.include drive.sp
 
 .param vin_cm=0.9
 .param tclk=62.5n
@@ -62,19 +63,18 @@ Rrst  rsts  RST_N 50
 * All units high in the fourth period and low in the fifth, so the fifth P2
 * sees a full-scale step from +1 V to -1 V of DAC level.
 Vsel  sels  0 PWL(0 0 220.4n 0 220.6n {vdd} 282.9n {vdd} 283.1n 0)
-Rs0   sels  SEL0  50
-Rs1   sels  SEL1  50
-Rs2   sels  SEL2  50
-Rs3   sels  SEL3  50
-Rs4   sels  SEL4  50
-Rs5   sels  SEL5  50
-Rs6   sels  SEL6  50
+xdrv  sels  P2 upd upbd dnd dnbd drive
+Rup   upd   UP    50
+Rupb  upbd  UPB   50
+Rdn   dnd   DN    50
+Rdnb  dnbd  DNB   50
 
 * ----------------------------------------------------------------------------
 * device under test and its load
 * ----------------------------------------------------------------------------
 xbias VDD 0 VBP VBPC VBN VBNC bias
-xdut  VDD 0 VINP VINN VREFP VREFN VCM VCMI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
+xdut  VDD 0 VINP VINN VREFP VREFN VCM VCMI UP UP UP UP UP UP UP UPB UPB UPB UPB UPB UPB UPB
++ DN DN DN DN DN DN DN DNB DNB DNB DNB DNB DNB DNB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB RST_N OUTP OUTN VBP VBPC VBN VBNC integrator1
 xload VDD 0 OUTP OUTN VCM VCMI P1 P1B P1E P1EB P2 P2B integrator1_load
 

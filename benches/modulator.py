@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from macrosigma import dcmean, ngspice, waveforms  # noqa: E402
 
 DECK = ngspice.ROOT / "benches" / "modulator_dc.sp"
-SAMPLE_AT = 55e-9  # late in P2, when SEL drives the DAC
+SAMPLE_AT = 55e-9  # late in P2, when the logic drives the DAC
+IDLE_AT = 20e-9    # in P1, when no unit may be driven
 BEFORE_STROBE = 0.1e-9
 
 
@@ -63,12 +64,15 @@ def main():
     time = wave["time"]
     instants = [index * period + SAMPLE_AT for index in range(settle + counted)]
 
-    def bits(prefix, count):
-        columns = [waveforms.logic_levels(waveforms.sample(time, wave[f"{prefix}{index}"], instants), vdd)
+    def bits(prefix, count, at=instants):
+        columns = [waveforms.logic_levels(waveforms.sample(time, wave[f"{prefix}{index}"], at), vdd)
                    for index in range(count)]
         return [list(row) for row in zip(*columns)]
 
-    thermo, sel, code = bits("xdut.d", 7), bits("xdut.sel", 7), bits("code", 3)
+    thermo, code = bits("xdut.d", 7), bits("code", 3)
+    up, up_n, down, down_n = (bits(f"xdut.{name}", 7) for name in ("up", "upb", "dn", "dnb"))
+    idle = [index * period + IDLE_AT for index in range(settle + counted)]
+    drive = dcmean.drive_faults(zip(up, up_n, down, down_n), zip(bits("xdut.up", 7, idle), bits("xdut.dn", 7, idle)))
     release = waveforms.rising_edges(time, wave["rst_n"], vdd / 2)
     if not release:
         raise waveforms.WaveformError("RST_N never rises")
@@ -77,7 +81,7 @@ def main():
     running = edges[2:]
     steps = [any(instant < edge <= instant + period for edge in running) for instant in instants]
     first = next(index for index, instant in enumerate(instants) if instant > release[0])
-    report = dcmean.check_dwa(thermo, sel, code, steps, first)
+    report = dcmean.check_dwa(thermo, up, code, steps, first, drive)
     for message in report.messages:
         print(f"# dwa: {message}")
 

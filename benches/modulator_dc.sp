@@ -78,7 +78,8 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 .meas tran ladder_a  avg @r.xdut.xflash.xlad.xr1.rbody[i] from={settle * period} to={(settle + counted) * period}
 
 .control
-save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
+save CODE0 CODE1 CODE2
+save xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.UPB0 xdut.UPB1 xdut.UPB2 xdut.UPB3 xdut.UPB4 xdut.UPB5 xdut.UPB6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6 xdut.DNB0 xdut.DNB1 xdut.DNB2 xdut.DNB3 xdut.DNB4 xdut.DNB5 xdut.DNB6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn) @r.xdut.xflash.xlad.xr1.rbody[i]
 save xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2
@@ -90,8 +91,8 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata analog.txt xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2
-linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
-wrdata digital.txt CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+linearize CODE0 CODE1 CODE2 xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.UPB0 xdut.UPB1 xdut.UPB2 xdut.UPB3 xdut.UPB4 xdut.UPB5 xdut.UPB6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6 xdut.DNB0 xdut.DNB1 xdut.DNB2 xdut.DNB3 xdut.DNB4 xdut.DNB5 xdut.DNB6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
+wrdata digital.txt CODE0 CODE1 CODE2 xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.UPB0 xdut.UPB1 xdut.UPB2 xdut.UPB3 xdut.UPB4 xdut.UPB5 xdut.UPB6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6 xdut.DNB0 xdut.DNB1 xdut.DNB2 xdut.DNB3 xdut.DNB4 xdut.DNB5 xdut.DNB6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 quit
 .endc
 

@@ -7,7 +7,9 @@
 .include dac.sp
 
 .subckt integrator1 VDD VSS VINP VINN VREFP VREFN VCM VCMI
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 P1 P1B P1E P1EB P2 P2B P2E P2EB RST_N
++ UP0 UP1 UP2 UP3 UP4 UP5 UP6 UPB0 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6
++ DN0 DN1 DN2 DN3 DN4 DN5 DN6 DNB0 DNB1 DNB2 DNB3 DNB4 DNB5 DNB6
++ P1 P1B P1E P1EB P2 P2B P2E P2EB RST_N
 + OUTP OUTN VBP VBPC VBN VBNC
 
 * ----------------------------------------------------------------------------
@@ -21,7 +23,8 @@ Xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P2 P2B cmfb
 * sampling and feedback DAC
 * ----------------------------------------------------------------------------
 Xdac  VDD VSS VINP VINN VREFP VREFN TOPP TOPN
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 P1 P1B P2 P2B dac
++ UP0 UP1 UP2 UP3 UP4 UP5 UP6 UPB0 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6
++ DN0 DN1 DN2 DN3 DN4 DN5 DN6 DNB0 DNB1 DNB2 DNB3 DNB4 DNB5 DNB6 P1 P1B dac
 
 * top-plate switches
 XMtcpn    TOPP    P1E     VCMI    VSS  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.15 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 mult=1  $ in series with the loop, 1 pF of units; one nfet, since it ties the top plates to VCMI

@@ -145,7 +145,7 @@ class DwaReport:
     messages: list = field(default_factory=list)
 
 
-def check_dwa(thermo, sel, code, steps, first):
+def check_dwa(thermo, sel, code, steps, first, drive=None):
     """Check every period from first on against the pointer rule.
 
     thermo, sel and code hold each period's sampled bits (0, 1 or None).
@@ -154,10 +154,13 @@ def check_dwa(thermo, sel, code, steps, first):
     other than the thermometer count rotated by the pointer, when the code
     bits differ from that count, when a bit is unknown, or when the cumulative
     use counts of two units, taken since the pointer's first step, differ by
-    more than one.
+    more than one. drive, where given, holds each period's faults of the
+    reference switch drive (see drive_faults), which count as well.
     """
     if not (len(thermo) == len(sel) == len(code) == len(steps)):
         raise WaveformError("the sampled vectors differ in length")
+    if drive is not None and len(drive) != len(thermo):
+        raise WaveformError("the drive faults and the sampled vectors differ in length")
     report, pointer, uses, counting = DwaReport(), 0, [0] * UNITS, False
     for period in range(len(thermo)):
         bits = [*thermo[period], *sel[period], *code[period]]
@@ -181,8 +184,42 @@ def check_dwa(thermo, sel, code, steps, first):
             if steps[period]:
                 pointer = (pointer + count) % UNITS
                 counting = True
+        if drive is not None:
+            wrong.extend(drive[period])
         if wrong and period >= first:
             report.errors += 1
             if len(report.messages) < 10:
                 report.messages.append(f"period {period}: " + ", ".join(wrong))
     return report
+
+
+def drive_faults(active, idle):
+    """Faults of the reference switch drive in each period.
+
+    active holds each period's (up, up_n, down, down_n) bits sampled in P2,
+    and idle its (up, down) bits sampled in P1. In P2 every unit must go
+    exactly one way with both complements right, and in P1 no unit may be
+    driven, because the bottom plates then sample the input. An unknown bit
+    is a fault.
+    """
+    active, idle = list(active), list(idle)
+    if len(active) != len(idle):
+        raise WaveformError("the P2 and P1 drive samples differ in length")
+    faults = []
+    for period, ((up, up_n, down, down_n), (idle_up, idle_down)) in enumerate(zip(active, idle)):
+        lines = [up, up_n, down, down_n, idle_up, idle_down]
+        if any(len(line) != UNITS for line in lines):
+            raise WaveformError(f"period {period}: a drive sample is not seven bits")
+        found = []
+        if any(bit is None for line in lines for bit in line):
+            found.append("unknown drive bit")
+        else:
+            for unit in range(UNITS):
+                if up[unit] == down[unit]:
+                    found.append(f"unit {unit} driven {'both ways' if up[unit] else 'neither way'} in P2")
+                if up_n[unit] == up[unit] or down_n[unit] == down[unit]:
+                    found.append(f"unit {unit} complement wrong in P2")
+                if idle_up[unit] or idle_down[unit]:
+                    found.append(f"unit {unit} driven in P1")
+        faults.append(found)
+    return faults

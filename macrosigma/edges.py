@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from .waveforms import WaveformError
 
 TRACE = re.compile(r"^dwa_input (\S+) (\S+)\s*$")
-WIDTH = 9  # clk, rst_n, thermo[0..6]
+WIDTH = 10  # clk, rst_n, thermo[0..6], p2
 
 
 def read_trace(text):
@@ -46,7 +46,7 @@ def data_changes(changes):
     """Times at which any thermometer bit changed."""
     times = []
     for (_, before), (time, after) in zip(changes, changes[1:]):
-        if before[2:] != after[2:]:
+        if before[2:9] != after[2:9]:
             times.append(time)
     return times
 

@@ -39,14 +39,16 @@ Vdd   VDD 0 {vdd}
 Vs    vs  0 0.9
 Vp1   p1  0 0
 Vp1b  p1b 0 {vdd}
-Vp2   p2  0 0
-Vp2b  p2b 0 {vdd}
 Vp1e  p1e 0 0
 Vp1eb p1eb 0 {vdd}
-Vsel  sel 0 0
+Vup   up  0 0
+Vupb  upb 0 {vdd}
+Vdn   dn  0 0
+Vdnb  dnb 0 {vdd}
 
 * DAC unit 0 (input and both reference gates share the swept node)
-xdac  VDD 0 vs vs vs vs tpd tnd sel 0 0 0 0 0 0 p1 p1b p2 p2b dac
+xdac  VDD 0 vs vs vs vs tpd tnd up 0 0 0 0 0 0 upb VDD VDD VDD VDD VDD VDD
++     dn 0 0 0 0 0 0 dnb VDD VDD VDD VDD VDD VDD p1 p1b dac
 Id    0 xdac.bp0 DC 1u
 
 * top-plate gate of integrator 1
@@ -63,14 +65,13 @@ let worst = vecmax(ron)
 echo "ron $(1) dac_input $$&worst"
 alter vp1 dc = 0
 alter vp1b dc = $(word 2,$(RON_$(1)))
-alter vp2 dc = $(word 2,$(RON_$(1)))
-alter vp2b dc = 0
-alter vsel dc = $(word 2,$(RON_$(1)))
+alter vupb dc = 0
 dc vs 1.3 1.5 0.01
 let ron = (v(xdac.bp0) - v(vs)) / 1u
 let worst = vecmax(ron)
 echo "ron $(1) dac_vrefp $$&worst"
-alter vsel dc = 0
+alter vupb dc = $(word 2,$(RON_$(1)))
+alter vdn dc = $(word 2,$(RON_$(1)))
 dc vs 0.3 0.5 0.01
 let ron = (v(xdac.bp0) - v(vs)) / 1u
 let worst = vecmax(ron)

@@ -7,8 +7,12 @@
 module dwa (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       p2,
     input  logic [6:0] thermo,
-    output logic [6:0] sel,
+    output logic [6:0] up,
+    output logic [6:0] up_n,
+    output logic [6:0] down,
+    output logic [6:0] down_n,
     output logic [2:0] code
 );
 
@@ -52,6 +56,8 @@ module dwa (
 
     // Rotation of the thermometer code
     // Unit i is selected when it lies fewer than code places after the pointer.
+    logic [6:0] sel;
+
     always_comb begin
         for (int i = 0; i < 7; i++) begin
             logic [3:0] offset;
@@ -60,5 +66,15 @@ module dwa (
             sel[i] = (offset < {1'b0, code});
         end
     end
+
+    // Reference switch drive
+    // A selected unit goes to +VREF and the others to -VREF, only while P2
+    // is high, because the bottom plates sample the input in P1. The
+    // selection settles before P2 rises, so the drive lines switch with P2
+    // alone.
+    assign up     = sel & {7{p2}};
+    assign down   = ~sel & {7{p2}};
+    assign up_n   = ~up;
+    assign down_n = ~down;
 
 endmodule

@@ -5,27 +5,45 @@
 `timescale 1ns / 1ps
 
 module dwa_cosim (
-    input  logic [0:8] inputs,
-    output logic [0:9] outputs
+    input  logic [0:9]  inputs,
+    output logic [0:30] outputs
 );
 
     // Vector layout
     // d_cosim connects the first node of a bracketed list to the leftmost bit,
     // so both vectors count upward from the left and index i is the i-th node:
-    // inputs  = clk rst_n thermo[0] ... thermo[6]
-    // outputs = sel[0] ... sel[6] code[0] code[1] code[2]
-    logic [6:0] sel;
+    // inputs  = clk rst_n thermo[0] ... thermo[6] p2
+    // outputs = up[0..6] up_n[0..6] down[0..6] down_n[0..6] code[0..2]
+    logic [6:0] thermo;
+    logic [6:0] up, up_n, down, down_n;
     logic [2:0] code;
+
+    always_comb
+        for (int i = 0; i < 7; i++)
+            thermo[i] = inputs[2 + i];
 
     dwa core (
         .clk    (inputs[0]),
         .rst_n  (inputs[1]),
-        .thermo ({inputs[8], inputs[7], inputs[6], inputs[5], inputs[4], inputs[3], inputs[2]}),
-        .sel    (sel),
+        .p2     (inputs[9]),
+        .thermo (thermo),
+        .up     (up),
+        .up_n   (up_n),
+        .down   (down),
+        .down_n (down_n),
         .code   (code)
     );
 
-    assign outputs = {sel[0], sel[1], sel[2], sel[3], sel[4], sel[5], sel[6], code[0], code[1], code[2]};
+    always_comb begin
+        for (int i = 0; i < 7; i++) begin
+            outputs[i]      = up[i];
+            outputs[7 + i]  = up_n[i];
+            outputs[14 + i] = down[i];
+            outputs[21 + i] = down_n[i];
+        end
+        for (int i = 0; i < 3; i++)
+            outputs[28 + i] = code[i];
+    end
 
 `ifdef DWA_TRACE
     // Input trace

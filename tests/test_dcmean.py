@@ -95,6 +95,56 @@ def test_unequal_lengths_fail():
         dcmean.check_dwa(thermo, sel[:-1], code, steps, first=0)
 
 
+def drive_of(selections):
+    """P2 and P1 samples of a right reference switch drive."""
+    active = [(sel, [1 - bit for bit in sel], [1 - bit for bit in sel], list(sel)) for sel in selections]
+    idle = [([0] * 7, [0] * 7) for _ in selections]
+    return active, idle
+
+
+def test_right_drive_has_no_faults():
+    thermo, sel, code, steps = sequence(COUNTS)
+    faults = dcmean.drive_faults(*drive_of(sel))
+    assert faults == [[] for _ in COUNTS]
+    assert dcmean.check_dwa(thermo, sel, code, steps, first=0, drive=faults).errors == 0
+
+
+def test_drive_faults_each_count_once_per_period():
+    thermo, sel, code, steps = sequence(COUNTS)
+    active, idle = drive_of(sel)
+    up, up_n, down, down_n = active[3]
+    active[3] = (up, up_n, list(up), down_n)            # a unit driven both ways
+    active[5] = (active[5][0], list(active[5][0]), active[5][2], active[5][3])   # complement equal
+    idle[7] = ([0, 0, 1, 0, 0, 0, 0], [0] * 7)           # a unit driven while the input is sampled
+    idle[9] = ([0] * 7, [0, 0, 0, 0, 0, 0, 1])
+    faults = dcmean.drive_faults(active, idle)
+    assert [period for period, found in enumerate(faults) if found] == [3, 5, 7, 9]
+    assert dcmean.check_dwa(thermo, sel, code, steps, first=0, drive=faults).errors == 4
+    assert dcmean.check_dwa(thermo, sel, code, steps, first=6, drive=faults).errors == 2
+
+
+def test_undriven_unit_and_unknown_drive_are_faults():
+    active, idle = drive_of([[1, 1, 0, 0, 0, 0, 0]] * 2)
+    up, up_n, down, down_n = active[0]
+    active[0] = (up, up_n, [0] * 7, [1] * 7)             # units 2 to 6 go neither way
+    idle[1] = ([None] + [0] * 6, [0] * 7)
+    faults = dcmean.drive_faults(active, idle)
+    assert any("neither way" in line for line in faults[0])
+    assert faults[1] == ["unknown drive bit"]
+
+
+def test_garbled_drive_samples_fail():
+    active, idle = drive_of([[1, 0, 0, 0, 0, 0, 0]] * 3)
+    with pytest.raises(WaveformError):
+        dcmean.drive_faults(active, idle[:-1])
+    active[1] = (active[1][0][:6], *active[1][1:])
+    with pytest.raises(WaveformError):
+        dcmean.drive_faults(active, idle)
+    thermo, sel, code, steps = sequence(COUNTS)
+    with pytest.raises(WaveformError):
+        dcmean.check_dwa(thermo, sel, code, steps, first=0, drive=[[]] * 3)
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text("time v(a) v(b)\n0 0 1\n1e-9 1.8 0.5\n2e-9 1.8 0\n")

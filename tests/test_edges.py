@@ -7,21 +7,21 @@ import pytest
 from macrosigma import edges
 from macrosigma.waveforms import WaveformError
 
-# clk rst_n thermo[0..6]
+# clk rst_n thermo[0..6] p2
 TRACE = """\
-dwa_input 0.0000 001000000
-dwa_input 35.0000 011110000
-dwa_input 64.5000 111110000
-dwa_input 93.7500 011110000
-dwa_input 97.0000 011111100
-dwa_input 127.0000 111111100
+dwa_input 0.0000 0010000000
+dwa_input 35.0000 0111100000
+dwa_input 64.5000 1111100000
+dwa_input 93.7500 0111100000
+dwa_input 97.0000 0111111000
+dwa_input 127.0000 1111111000
 """
 
 
 def test_reads_times_and_bits():
     changes = edges.read_trace("ngspice noise\n" + TRACE)
-    assert changes[0] == (0.0, "001000000")
-    assert changes[2] == (64.5, "111110000")
+    assert changes[0] == (0.0, "0010000000")
+    assert changes[2] == (64.5, "1111100000")
     assert len(changes) == 6
 
 
@@ -32,7 +32,7 @@ def test_clock_edges_are_rising_only():
 
 
 def test_first_rise_from_unknown_counts():
-    changes = edges.read_trace("dwa_input 3.4 100000000\ndwa_input 34.0 000000000\ndwa_input 65.9 100000000\n")
+    changes = edges.read_trace("dwa_input 3.4 1000000000\ndwa_input 34.0 0000000000\ndwa_input 65.9 1000000000\n")
     assert edges.clock_edges(changes) == [3.4, 65.9]
 
 
@@ -78,6 +78,12 @@ def test_garbled_trace_fails():
     with pytest.raises(WaveformError):
         edges.read_trace("dwa_input 1.0 0010\n")
     with pytest.raises(WaveformError):
-        edges.read_trace("dwa_input one 001000000\n")
+        edges.read_trace("dwa_input one 0010000000\n")
     with pytest.raises(WaveformError):
-        edges.read_trace("dwa_input 2.0 001000000\ndwa_input 1.0 011000000\n")
+        edges.read_trace("dwa_input 2.0 0010000000\ndwa_input 1.0 0110000000\n")
+
+
+def test_phase_input_is_not_data():
+    changes = edges.read_trace("dwa_input 1.0 0100000000\ndwa_input 33.0 0100000001\n"
+                               "dwa_input 40.0 0111000001\ndwa_input 62.0 0111000000\n")
+    assert edges.data_changes(changes) == [40.0]
