@@ -355,3 +355,42 @@ ss_hot, +0.5 FS their means agree. At ff_hot, 0 FS the deck's mean read
 one count in 256, more than the 0.05 % FS allowed, and the deck's set-up
 does not stand there. The reference runs took 1.46 to 1.51 times the deck's
 CPU time and 1.41 to 1.44 times its iterations.
+
+3.8 Reference switch drive from the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC gated each unit's selection with P2 in 12 MOSFETs of its own, 84 in
+all, while the DWA logic's selection reached it through a bridge. The logic
+now takes P2 through a bridge without delay and drives the four reference
+switch lines of every unit itself (UP, UPB, DN and DNB, each gated by P2).
+The selection settles before P2 rises, so the drive lines change only with
+P2, inside the time steps of its own edges, where SEL changed twice a period
+on its own. The modulator bench checks the drive in every period: in P2 every
+unit goes exactly one way with both complements right, and in P1 no unit is
+driven.
+
+The runs below are 36-period runs (12 settling, 24 counted) of the
+modulator bench through ``signoff sim`` on the schematic, before (commit
+e5943b1) and after the change. Four to six ran at once on the 8 cores, so
+cpu_s is comparable only within the table.
+
+============= ======= ======= ======== ======== ========== =============== ==========
+Point         Circuit cpu_s   accepted rejected iterations decision_errors dwa_errors
+============= ======= ======= ======== ======== ========== =============== ==========
+tt, +0.5 FS   before  145.8   7426     2777     45731      0               0
+tt, +0.5 FS   after   123.3   7552     2744     46189      0               0
+ss_cold, +0.5 before  156.8   7667     2971     47471      1 (reset)       0
+ss_cold, +0.5 after   120.5   7779     2790     47378      1 (reset)       0
+ff_hot, 0 FS  before  149.8   7126     2671     45881      0               0
+ff_hot, 0 FS  after   127.9   7309     2651     46304      0               0
+============= ======= ======= ======== ======== ========== =============== ==========
+
+The codes of the two circuits are the same in every period at tt, +0.5 FS
+and ss_cold, +0.5 FS, where the decision after reset (design notes, 5.13)
+is the same in both. At ff_hot, 0 FS they agree for 23 periods and then
+follow two different paths of the ff_hot cycle (Whole-circuit runs, Section
+3.3), each decision agreeing with the sum at the strobe. The points and
+iterations hardly change, so the saving of 15 % to 23 % of the CPU comes
+from the devices that no longer need evaluating. The drive lines are now
+charged by the logic's bridge, so their few microwatts no longer appear in
+power_mw, as the SEL lines' did not before.
