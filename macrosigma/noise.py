@@ -7,11 +7,17 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .waveforms import WaveformError
+
+DECK = ngspice.ROOT / "benches" / "noise_ota1.sp"
+UNIT_SIDE_UM = 8.5
+SAMPLING_UNITS = 7
 
 BOLTZMANN = 1.380649e-23
 BAND_LOW = 10.0
@@ -122,3 +128,46 @@ def estimate_uv(ktc, white, flicker):
         if not (math.isfinite(value) and value >= 0):
             raise WaveformError(f"the {name} term is not a finite variance")
     return math.sqrt(ktc + white + flicker) * 1e6
+
+
+@dataclass
+class Terms:
+    ktc: float            # in-band variances, V^2
+    white: float
+    flicker: float
+    unit: float           # one DAC unit, F
+    beta: float           # feedback factor of the P2 loop
+    corner: float         # closed-loop corner, Hz
+    outcm: float          # operating point, V
+    incm: float
+    cpu: float            # CPU seconds of the run
+
+
+def ota1_terms(header, netlist, folder, temp, vin_cm):
+    """Runs benches/noise_ota1.sp and returns the three in-band terms."""
+    folder = Path(folder)
+    found = re.search(r"(?m)^\.include\s+(\S*parameters_cap_\w+\.spice)\s*$", Path(header).read_text())
+    if not found:
+        raise WaveformError(f"{header}: no capacitor parameter file of the kit")
+    unit = mim_unit_capacitance(Path(found[1]).read_text(), UNIT_SIDE_UM, UNIT_SIDE_UM)
+
+    # Spectra
+    body = ngspice.deck_body(DECK, {"vin_cm": repr(vin_cm)})
+    text = "\n".join(["noise_ota1", f".include {header}", f".include {netlist}", body, ".end", ""])
+    log, cpu = ngspice.run(text, folder, "noise_ota1")
+    values = ngspice.measures(log)
+    frequency, density = read_density(folder / "density.txt")
+    gain_frequency, gain = read_spectrum(folder / "gain.txt", "gain")
+    if len(gain_frequency) != len(frequency) or max(abs(gain_frequency / frequency - 1)) > 1e-9:
+        raise WaveformError("the noise and AC sweeps differ in frequency")
+
+    # Operating point
+    for name, target in (("outcm_v", 0.9), ("incm_v", 0.5 + 0.9 - vin_cm)):
+        if name not in values:
+            raise ngspice.SimulationError(f"the run printed no {name}")
+        if abs(values[name] - target) > 0.05:
+            raise ngspice.SimulationError(f"{name} = {values[name]:.4f} V, more than 50 mV from {target:.3f} V")
+
+    return Terms(ktc_variance(SAMPLING_UNITS * unit, temp), sampled_white_variance(frequency, density, gain),
+                 band_variance(frequency, density), unit, 1 / gain[0], closed_loop_corner(frequency, gain),
+                 values["outcm_v"], values["incm_v"], cpu)

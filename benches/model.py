@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py    block simulations and parameters of the behavioural model
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from macrosigma import blocks, ngspice, noise  # noqa: E402
+from macrosigma.waveforms import WaveformError  # noqa: E402
+
+
+def figure(name, value):
+    if isinstance(value, tuple):
+        for index, item in enumerate(value):
+            print(f"{name}_{index} = {item:.6g}")
+    else:
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(ngspice.environment("SIGNOFF_DIR"))
+    header = ngspice.environment("SIGNOFF_HEADER")
+    netlist = ngspice.environment("SIGNOFF_NETLIST")
+    vdd = float(ngspice.environment("SIGNOFF_VDD"))
+    temp = float(ngspice.environment("SIGNOFF_TEMP"))
+    vin_cm = float(os.environ.get("SIGNOFF_VIN_CM", "0.9"))
+
+    parameters, extras, cpu = blocks.measure(header, netlist, folder, vdd, temp, vin_cm)
+
+    print("# model parameters from block simulations of the schematic netlists, SI units")
+    for name, value in parameters.items():
+        figure(name, value)
+
+    print("# figures behind them")
+    for name, value in extras.items():
+        if name.startswith("state_brackets_"):
+            ends = " ".join("open" if end is None else f"{end:+.4f}" for end in value)
+            print(f"# {name}: after a 0 {ends.split()[0]} to {ends.split()[1]} V, "
+                  f"after a 1 {ends.split()[2]} to {ends.split()[3]} V")
+        else:
+            figure(name, value)
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.2f}")
+    print(f"block_cpu_s = {sum(cpu.values()):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, WaveformError, blocks.BlockError, noise.WaveformError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
