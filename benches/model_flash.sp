@@ -16,7 +16,7 @@ model_flash: adder gains and flash thresholds for the behavioural model
 .param cal_v2     = 300m
 .csparam tper={tper} periods={periods} resolution={resolution}
 .csparam cal_v1={cal_v1} cal_v2={cal_v2} vdd={vdd}
-.csparam tstop={(periods + 1) * tper + 41n}
+.csparam tstop={(periods + 1) * tper + 35n}
 
 * ----------------------------------------------------------------------------
 * Supply and references
@@ -55,9 +55,10 @@ rrst    rst_src  RST_N  50
 * ----------------------------------------------------------------------------
 * Period 1 steps Vo1 and period 2 steps Vo2 for the adder gains, with a 1 ns
 * edge 45 ns into the period before, while P2 holds the adder's bottom plates
-* at VCM. From period 3 on, the control section sets each period's Vin 40 ns
-* into the period before, from the decisions so far. vdin steps and the
-* 1 ns RC behind it gives the edge, so that no breakpoint is added.
+* at VCM. From period 3 on, the control section sets each period's Vin from
+* the decisions so far, 34.2 ns into the period before, just after P2 rises,
+* so that its time points merge with those of the phase edges. vdin steps and
+* the 1 ns RC behind it gives the edge, so that no breakpoint is added.
 
 vdin    din      0  dc 0
 rdin    din      dinf  1k
@@ -142,12 +143,12 @@ let k = 0
 let tests = 0
 let sweep = 0
 let n = 1
-let tnext = tper + 40n
+let tnext = tper + 34.2n
 stop when time > $&tnext
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 2.5n
 
 while n lt periods
-  * decisions of period n
+  * decisions of period n, held since the strobe
   let last = length(time) - 1
   let dnow[0] = v(d0)[last] gt vdd / 2
   let dnow[1] = v(d1)[last] gt vdd / 2
@@ -278,7 +279,7 @@ while n lt periods
   let vnom[n + 1] = vnext
   alter vdin dc = $&vnext
   let n = n + 1
-  let tnext = n * tper + 40n
+  let tnext = n * tper + 34.2n
   delete all
   stop when time > $&tnext
   resume

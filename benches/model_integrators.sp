@@ -91,21 +91,18 @@ rsel4   sel_src  SEL4 50
 rsel5   sel_src  SEL5 50
 rsel6   sel_src  SEL6 50
 
-* Time points every 0.2 ns through the full-scale step, for the settling
-* fit. Elsewhere the step control spaces them as the circuit needs.
-vfine   fine     0  pwl(0 0 {fine_period*tper + 34.0n} 0 {fine_period*tper + 34.2n} 0 {fine_period*tper + 34.4n} 0 {fine_period*tper + 34.6n} 0 {fine_period*tper + 34.8n} 0
-+       {fine_period*tper + 35.0n} 0 {fine_period*tper + 35.2n} 0 {fine_period*tper + 35.4n} 0 {fine_period*tper + 35.6n} 0 {fine_period*tper + 35.8n} 0
-+       {fine_period*tper + 36.0n} 0 {fine_period*tper + 36.2n} 0 {fine_period*tper + 36.4n} 0 {fine_period*tper + 36.6n} 0 {fine_period*tper + 36.8n} 0
-+       {fine_period*tper + 37.0n} 0 {fine_period*tper + 37.2n} 0 {fine_period*tper + 37.4n} 0 {fine_period*tper + 37.6n} 0 {fine_period*tper + 37.8n} 0
-+       {fine_period*tper + 38.0n} 0 {fine_period*tper + 38.2n} 0 {fine_period*tper + 38.4n} 0 {fine_period*tper + 38.6n} 0 {fine_period*tper + 38.8n} 0
-+       {fine_period*tper + 39.0n} 0 {fine_period*tper + 39.2n} 0 {fine_period*tper + 39.4n} 0 {fine_period*tper + 39.6n} 0 {fine_period*tper + 39.8n} 0
-+       {fine_period*tper + 40.0n} 0 {fine_period*tper + 40.2n} 0 {fine_period*tper + 40.4n} 0 {fine_period*tper + 40.6n} 0 {fine_period*tper + 40.8n} 0
-+       {fine_period*tper + 41.0n} 0 {fine_period*tper + 41.2n} 0 {fine_period*tper + 41.4n} 0 {fine_period*tper + 41.6n} 0 {fine_period*tper + 41.8n} 0
-+       {fine_period*tper + 42.0n} 0 {fine_period*tper + 42.2n} 0 {fine_period*tper + 42.4n} 0 {fine_period*tper + 42.6n} 0 {fine_period*tper + 42.8n} 0
-+       {fine_period*tper + 43.0n} 0 {fine_period*tper + 43.2n} 0 {fine_period*tper + 43.4n} 0 {fine_period*tper + 43.6n} 0 {fine_period*tper + 43.8n} 0
-+       {fine_period*tper + 44.0n} 0 {fine_period*tper + 44.2n} 0 {fine_period*tper + 44.4n} 0 {fine_period*tper + 44.6n} 0 {fine_period*tper + 44.8n} 0
-+       {fine_period*tper + 45.0n} 0 {fine_period*tper + 45.2n} 0 {fine_period*tper + 45.4n} 0 {fine_period*tper + 45.6n} 0 {fine_period*tper + 45.8n} 0
-+       {fine_period*tper + 46.0n} 0)
+* Time points every 0.3 ns through the settling tails of the full-scale
+* steps, for the settling fit. Elsewhere the step control spaces them as
+* the circuit needs.
+vfine   fine     0  pwl(0 0 {fine_period*tper + 35.0n} 0 {fine_period*tper + 35.3n} 0 {fine_period*tper + 35.6n} 0 {fine_period*tper + 35.9n} 0 {fine_period*tper + 36.2n} 0
++       {fine_period*tper + 36.5n} 0 {fine_period*tper + 36.8n} 0 {fine_period*tper + 37.1n} 0 {fine_period*tper + 37.4n} 0 {fine_period*tper + 37.7n} 0
++       {fine_period*tper + 38.0n} 0 {fine_period*tper + 38.3n} 0 {fine_period*tper + 38.6n} 0 {fine_period*tper + 38.9n} 0 {fine_period*tper + 39.2n} 0
++       {fine_period*tper + 39.5n} 0 {fine_period*tper + 39.8n} 0 {fine_period*tper + 40.1n} 0 {fine_period*tper + 40.4n} 0 {fine_period*tper + 40.7n} 0
++       {fine_period*tper + 41.0n} 0 {fine_period*tper + 41.3n} 0 {fine_period*tper + 41.6n} 0 {fine_period*tper + 41.9n} 0 {fine_period*tper + 42.2n} 0
++       {fine_period*tper + 42.5n} 0 {fine_period*tper + 42.8n} 0 {fine_period*tper + 43.1n} 0 {fine_period*tper + 43.4n} 0 {fine_period*tper + 43.7n} 0
++       {fine_period*tper + 44.0n} 0 {fine_period*tper + 44.3n} 0 {fine_period*tper + 44.6n} 0 {fine_period*tper + 44.9n} 0 {fine_period*tper + 45.2n} 0
++       {fine_period*tper + 45.5n} 0 {fine_period*tper + 45.8n} 0 {fine_period*tper + 46.1n} 0 {fine_period*tper + 46.4n} 0 {fine_period*tper + 46.7n} 0
++       {fine_period*tper + 47.0n} 0)
 rfine   fine     0  1k
 
 * ----------------------------------------------------------------------------
