@@ -123,10 +123,10 @@ xadd    VDD 0 VINP VINN O1P O1N O2P O2N VCM SUMP SUMN P1 P1B P2 P2B adder
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The unit ratios hang on tens of microvolts at the end of each period. With
-* the default reltol of 1e-3 the summing nodes scattered by hundreds of
-* microvolts, at 1e-4 and 1e-5 they agree within a few. A loose trtol halves
-* the time points and moved no figure.
+* The gains and offsets hang on tens of microvolts at the summing nodes.
+* With the default reltol of 1e-3 those scattered by hundreds of microvolts
+* from period to period, at 1e-4 and 1e-5 they agreed within a few. A trtol
+* of 20 in place of 7 halved the time points and moved the gain by 1 %.
 
 .options klu reltol=1e-4 trtol=20
 

@@ -113,11 +113,11 @@ def capacitance_ratios(values):
 
 @dataclass
 class StepFit:
-    gain: float                # output step per volt of (input - DAC level), summed over the units
-    constant: float            # output step that no unit explains, V
-    leak: float                # output step per volt of held output
-    residual: float            # rms of the misfit, V
-    freedom: int               # equations less unknowns
+    gain: float          # output step per volt of input less DAC level, all units
+    constant: float      # output step that no unit explains, V
+    leak: float          # output step per volt of held output
+    residual: float      # rms of the misfit, V
+    freedom: int         # equations less unknowns
 
 
 def fit_dac_steps(held, selected, weights, vref):
@@ -150,11 +150,11 @@ def fit_dac_steps(held, selected, weights, vref):
 
 
 @dataclass
-class PlainStepFit:
-    coefficient: float         # output step per volt of input
-    constant: float
-    leak: float
-    residual: float
+class InputStepFit:
+    coefficient: float   # output step per volt of held input
+    constant: float      # V
+    leak: float          # output step per volt of held output
+    residual: float      # V
     freedom: int
 
 
@@ -173,7 +173,7 @@ def fit_input_steps(held_input, held_output):
         raise BlockError("the held values do not determine the coefficient, constant and leak")
     solution = np.linalg.lstsq(design, steps, rcond=None)[0]
     residual = float(np.sqrt(np.sum((steps - design @ solution) ** 2) / freedom))
-    return PlainStepFit(float(solution[0]), float(solution[1]), float(solution[2]), residual, freedom)
+    return InputStepFit(float(solution[0]), float(solution[1]), float(solution[2]), residual, freedom)
 
 
 def amplifier_gain(outputs, summing):
@@ -196,23 +196,23 @@ def amplifier_gain(outputs, summing):
     return -1 / slope, float(offset)
 
 
-def closed_loop_ratio(coefficient, summed_ratio, parasitic_ratio, gain):
+def closed_loop_ratio(coefficient, summed_ratio, parasitic, gain):
     """Capacitance ratio that a settled step coefficient stands for.
 
     From the charge at the summing node, the held output moves by
     ratio / (1 + (1 + sum of ratios + parasitic ratio) / A) per volt.
     """
-    return coefficient * (1 + (1 + summed_ratio + parasitic_ratio) / gain)
+    return coefficient * (1 + (1 + summed_ratio + parasitic) / gain)
 
 
-def leak_gain(leak, summed_ratio, parasitic_ratio):
+def leak_gain(leak, summed_ratio, parasitic):
     """Gain that a leak of the held output stands for.
 
     leak = -(S / A) / (1 + (1 + S + p) / A), so A = -S / leak - (1 + S + p).
     """
     if not leak < 0:
         raise BlockError(f"the held output grows by {leak:.3g} of itself each period")
-    return -summed_ratio / leak - (1 + summed_ratio + parasitic_ratio)
+    return -summed_ratio / leak - (1 + summed_ratio + parasitic)
 
 
 def parasitic_ratio(time, output, summing, top, bottom, sampling_ratio, start, stop):
