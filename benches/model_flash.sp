@@ -10,10 +10,10 @@ model_flash: adder gains and flash thresholds for the behavioural model
 .param vo1_cm     = 0.9
 .param vo2_cm     = 0.9
 .param tper       = 62.5n
-.param periods    = 72
+.param periods    = 80
 .param resolution = 10m
-.param cal_v1     = 80m
-.param cal_v2     = 300m
+.param cal_v1     = 100m
+.param cal_v2     = 200m
 .csparam tper={tper} periods={periods} resolution={resolution}
 .csparam cal_v1={cal_v1} cal_v2={cal_v2} vdd={vdd}
 .csparam tstop={(periods + 1) * tper + 35n}
@@ -53,25 +53,29 @@ rrst    rst_src  RST_N  50
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* Period 1 steps Vo1 and period 2 steps Vo2 for the adder gains, with a 1 ns
-* edge 45 ns into the period before, while P2 holds the adder's bottom plates
-* at VCM. From period 3 on, the control section sets each period's Vin from
-* the decisions so far, 34.2 ns into the period before, just after P2 rises,
-* so that its time points merge with those of the phase edges. vdin steps and
-* the 1 ns RC behind it gives the edge, so that no breakpoint is added.
+* The control section sets each period's Vin from the decisions so far, and
+* at the end steps Vo1 and Vo2 alone for the adder gains. Each input moves
+* 34.2 ns into the period before the one that samples it, just after P2
+* rises, so that its time points merge with those of the phase edges and
+* the adder's bottom plates sit on VCM. The sources step and the 1 ns RC
+* behind each gives the edge, so that no breakpoint is added.
 
 vdin    din      0  dc 0
 rdin    din      dinf  1k
 cdin    dinf     0     1p
-vdo1    do1      0  pwl(0 0 {45n} 0 {46n} {cal_v1} {tper + 45n} {cal_v1} {tper + 46n} 0)
-vdo2    do2      0  pwl(0 0 {tper + 45n} 0 {tper + 46n} {-cal_v2} {2*tper + 45n} {-cal_v2} {2*tper + 46n} 0)
+vdo1    do1      0  dc 0
+rdo1    do1      do1f  1k
+cdo1    do1f     0     1p
+vdo2    do2      0  dc 0
+rdo2    do2      do2f  1k
+cdo2    do2f     0     1p
 
 bip     vinp_src 0  v = {vin_cm} + v(dinf) / 2
 bin     vinn_src 0  v = {vin_cm} - v(dinf) / 2
-b1p     v1p_src  0  v = {vo1_cm} + v(do1) / 2
-b1n     v1n_src  0  v = {vo1_cm} - v(do1) / 2
-b2p     v2p_src  0  v = {vo2_cm} + v(do2) / 2
-b2n     v2n_src  0  v = {vo2_cm} - v(do2) / 2
+b1p     v1p_src  0  v = {vo1_cm} + v(do1f) / 2
+b1n     v1n_src  0  v = {vo1_cm} - v(do1f) / 2
+b2p     v2p_src  0  v = {vo2_cm} + v(do2f) / 2
+b2n     v2n_src  0  v = {vo2_cm} - v(do2f) / 2
 rip     vinp_src VINP 100
 rin     vinn_src VINN 100
 r1p     v1p_src  V1P  100
@@ -114,7 +118,8 @@ cd6     D6 0 5f
 * beyond a guessed end moves that end out by 0.15 V. Once every threshold is
 * known to the resolution, one period well above D6 and a descending sweep
 * test each latch just below its threshold after a decision of 1, and an
-* ascending sweep just above it after a decision of 0. The bench script
+* ascending sweep just above it after a decision of 0. Four periods of
+* Vo1 = +/-cal_v1 and Vo2 = +/-cal_v2 end the run. The bench script
 * recomputes every bracket from the waveforms, so the search only chooses
 * where to test.
 
@@ -164,7 +169,7 @@ while n lt periods
   end
 
   * bracket of the latch under search
-  if n ge 3 and phase eq 1 and tests gt 0
+  if phase eq 1 and tests gt 0
     let i = order[k]
     let vtest = vnom[n]
     if dnow[i] eq 1
@@ -189,9 +194,8 @@ while n lt periods
   * next test
   let choosing = 1
   let vnext = 0
-  if n lt 2
-    let choosing = 0
-  end
+  let first = 0
+  let second = 0
   while choosing
     if phase eq 1
       if tests eq 0
@@ -215,7 +219,7 @@ while n lt periods
         end
         let fl = 0
         let fh = 0
-        let m = 3
+        let m = 1
         while m le n
           let vm = vnom[m]
           if vm gt lo and vm lt hi
@@ -253,7 +257,8 @@ while n lt periods
         let choosing = 0
       end
     else
-      * sweeps: one period above D6, then down and up across every threshold
+      * sweeps: one period above D6, then down and up across every
+      * threshold, then the adder's calibration
       if sweep eq 0
         let vnext = found[6] + 0.15
       end
@@ -263,7 +268,19 @@ while n lt periods
       if sweep ge 8 and sweep le 14
         let vnext = found[sweep - 8] + resolution
       end
-      if sweep ge 15
+      if sweep eq 15
+        let first = cal_v1
+      end
+      if sweep eq 16
+        let first = -cal_v1
+      end
+      if sweep eq 17
+        let second = cal_v2
+      end
+      if sweep eq 18
+        let second = -cal_v2
+      end
+      if sweep ge 19
         let phase = 3
       end
       let sweep = sweep + 1
@@ -274,10 +291,12 @@ while n lt periods
     break
   end
 
-  * Vin of period n + 1
+  * inputs of period n + 1
   let vnext = min(vmax, max(-vmax, vnext))
   let vnom[n + 1] = vnext
   alter vdin dc = $&vnext
+  alter vdo1 dc = $&first
+  alter vdo2 dc = $&second
   let n = n + 1
   let tnext = n * tper + 34.2n
   delete all

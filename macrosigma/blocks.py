@@ -25,8 +25,8 @@ SETTLED_AT = 61.4e-9       # end of P2, before P2E starts to fall at 61.59 ns
 SELECTION_AT = 40e-9       # SEL steady in P2
 DECISION_AT = 33.5e-9        # latches decided and the strobe fallen
 BEFORE_STROBE = 0.1e-9
-FLASH_CALIBRATION = 2     # periods 1 and 2 step Vo1 and Vo2 for the adder gains
 FLASH_SWEEPS = 15         # one period above D6, then seven down and seven up
+FLASH_CALIBRATION = 4     # then Vo1 and Vo2 alone, each at both signs, for the adder gains
 
 # Settling fit: the exponential tail lies between these fractions of the step
 TAIL_FROM = 0.1
@@ -604,10 +604,13 @@ def flash(wave, vdd):
     gain, weight1, weight2, offset, residual = adder_gains(inputs, first, second, sums)
     values = inputs + weight1 * first + weight2 * second
     numbers = np.array(periods)
-    if numbers.size < FLASH_CALIBRATION + UNITS + FLASH_SWEEPS:
-        raise WaveformError(f"the flash run ended after {numbers.size} periods, before its sweeps")
-    used = numbers > FLASH_CALIBRATION
-    searched = numbers[used] <= numbers[-1] - FLASH_SWEEPS
+    if numbers.size < UNITS + FLASH_SWEEPS + FLASH_CALIBRATION:
+        raise WaveformError(f"the flash run ended after {numbers.size} periods, before its calibration")
+    stepped = (np.abs(first) > 1e-3) | (np.abs(second) > 1e-3)
+    if np.any(stepped[:-FLASH_CALIBRATION]) or not np.all(stepped[-FLASH_CALIBRATION:]):
+        raise WaveformError("Vo1 and Vo2 must step in the last four periods and only there")
+    used = numbers <= numbers[-1] - FLASH_CALIBRATION
+    searched = numbers[used] <= numbers[-1] - FLASH_CALIBRATION - FLASH_SWEEPS
     thresholds = latch_thresholds(values[used], previous[used], decisions[used], searched)
     pins = float(np.mean(sample(time, differential(wave, "v(vrefp)", "v(vrefn)"),
                                 np.arange(1, periods[-1] + 1) * PERIOD)))
