@@ -10,7 +10,7 @@ model_flash: adder gains and flash thresholds for the behavioural model
 .param vo1_cm     = 0.9
 .param vo2_cm     = 0.9
 .param tper       = 62.5n
-.param periods    = 80
+.param periods    = 96
 .param resolution = 10m
 .param cal_v1     = 100m
 .param cal_v2     = 200m
