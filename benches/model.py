@@ -5,12 +5,22 @@
 
 import os
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from macrosigma import blocks, ngspice, noise  # noqa: E402
+from macrosigma import blocks, model, ngspice, noise  # noqa: E402
 from macrosigma.waveforms import WaveformError  # noqa: E402
+
+
+# Sine record of the SNDR, in periods after settling
+SINE_PERIODS = 16384
+
+# DC inputs of the residue sweep, in FS
+DC_INPUTS = np.round(np.arange(-0.8, 0.8001, 0.05), 4)
 
 
 def figure(name, value):
@@ -46,6 +56,23 @@ def main():
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.2f}")
     print(f"block_cpu_s = {sum(cpu.values()):.2f}")
+
+    # Model
+    # A mismatch sample draws its noise with its own seed, the corners with 0.
+    started = time.process_time()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    measured = model.LoopParameters(**parameters)
+    errors = model.input_errors(measured, model.SETTLING_PERIODS + SINE_PERIODS, seed)
+    for name, variant in model.flash_variants(measured).items():
+        suffix = "" if name == "measured" else f"_{name}"
+        error, worst_input = model.worst_dc_error(variant, DC_INPUTS, seed)
+        sndr = model.sine_sndr_db(variant, seed, samples=SINE_PERIODS, errors=errors)
+        print(f"sndr{suffix}_db = {sndr:.3f}")
+        print(f"dc_error{suffix}_mv = {error * 1e3:.4f}")
+        print(f"dc_error{suffix}_input = {worst_input:+.2f}")
+    model_cpu = time.process_time() - started
+    print(f"model_cpu_s = {model_cpu:.2f}")
+    print(f"run_cpu_s = {sum(cpu.values()) + model_cpu:.2f}")
 
 
 if __name__ == "__main__":

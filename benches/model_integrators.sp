@@ -5,6 +5,7 @@ model_integrators: both integrators, period by period, for the behavioural model
 
 .include ../circuits/bias.sp
 .include ../circuits/integrator1.sp
+.include drive.sp
 .include ../circuits/integrator2.sp
 .include ../circuits/adder.sp
 
@@ -91,6 +92,15 @@ rsel4   sel_src  SEL4 50
 rsel5   sel_src  SEL5 50
 rsel6   sel_src  SEL6 50
 
+* The logic gates each selection with P2 and drives the unit's switches.
+xdrv0   SEL0 P2 UP0 UPB0 DN0 DNB0 drive
+xdrv1   SEL1 P2 UP1 UPB1 DN1 DNB1 drive
+xdrv2   SEL2 P2 UP2 UPB2 DN2 DNB2 drive
+xdrv3   SEL3 P2 UP3 UPB3 DN3 DNB3 drive
+xdrv4   SEL4 P2 UP4 UPB4 DN4 DNB4 drive
+xdrv5   SEL5 P2 UP5 UPB5 DN5 DNB5 drive
+xdrv6   SEL6 P2 UP6 UPB6 DN6 DNB6 drive
+
 * Time points every 0.3 ns through the settling tails of the full-scale
 * steps, for the settling fit. Elsewhere the step control spaces them as
 * the circuit needs.
@@ -114,7 +124,8 @@ rfine   fine     0  1k
 * cost of every time point.
 
 xbias   VDD 0 VBP VBPC VBN VBNC bias
-xint1   VDD 0 VINP VINN VREFP VREFN VCM VCMI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
+xint1   VDD 0 VINP VINN VREFP VREFN VCM VCMI UP0 UP1 UP2 UP3 UP4 UP5 UP6 UPB0 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6
++       DN0 DN1 DN2 DN3 DN4 DN5 DN6 DNB0 DNB1 DNB2 DNB3 DNB4 DNB5 DNB6
 +       P1 P1B P1E P1EB P2 P2B P2E P2EB RST_N O1P O1N VBP VBPC VBN VBNC integrator1
 xint2   VDD 0 O1P O1N VCM VCMI P1 P1B P1E P1EB P2 P2B P2E P2EB RST_N
 +       O2P O2N VBP VBPC VBN VBNC integrator2

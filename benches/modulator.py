@@ -6,13 +6,17 @@
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from macrosigma import dcmean, ngspice, waveforms  # noqa: E402
+from macrosigma import blocks, dcmean, model, ngspice, waveforms  # noqa: E402
 
 DECK = ngspice.ROOT / "benches" / "modulator_dc.sp"
+# model_agreement holds the corner points at the middle input common mode
+MODEL_VIN_CM = 0.9
+
 SAMPLE_AT = 55e-9  # late in P2, when the logic drives the DAC
 IDLE_AT = 20e-9    # in P1, when no unit may be driven
 BEFORE_STROBE = 0.1e-9
@@ -144,6 +148,25 @@ def main():
     print(f"ref_drop_mv = {((vrefp - vrefn) - (found['vrefp_pin'] - found['vrefn_pin'])) * 1e3:.4f}")
     print(f"ladder_ua = {abs(found['ladder_a']) * 1e6:.3f}")
     print(f"cosim_reversals = {ngspice.reversals(log)}")
+    # Model at the same point
+    # It starts from the same reset, counts the same periods and takes the
+    # reference difference at the pins of this run. No row asks for it in the
+    # mismatch samples or at the other input common modes, so it runs only at
+    # the corner points.
+    if os.environ.get("SIGNOFF_SEED") or abs(vin_cm - MODEL_VIN_CM) > 1e-9:
+        print("# model: not run here, because model_agreement holds only the corner points at 0.9 V input common mode")
+    else:
+        temp = float(ngspice.environment("SIGNOFF_TEMP"))
+        parameters, _, block_cpu = blocks.measure(header, netlist, folder, vdd, temp, vin_cm)
+        parameters["vref"] = found["vrefp_pin"] - found["vrefn_pin"]
+        started = time.process_time()
+        transistors = float(sum(dcmean.level(code) for code in codes) / len(codes))
+        for name, variant in model.flash_variants(model.LoopParameters(**parameters)).items():
+            suffix = "" if name == "measured" else f"_{name}"
+            gap = abs(model.dc_mean(variant, dc_input, 0, settle, counted) - transistors) * 100
+            print(f"model_gap{suffix}_pct = {gap:.4f}")
+        print(f"model_block_cpu_s = {sum(block_cpu.values()):.1f}")
+        print(f"model_cpu_s = {time.process_time() - started:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {int(found['time_points'])}")
     for label, name in (("Rejected timepoints", "rejected_points"), ("Transient iterations", "iterations")):

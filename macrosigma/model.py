@@ -4,12 +4,12 @@
 
 import math
 import numbers
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
 from . import spectrum
-from .dcmean import UNITS, rotation, threshold
+from .dcmean import UNITS, level, rotation, threshold
 from .noise import BAND_HIGH, BAND_LOW
 from .spectrum import SAMPLE_RATE
 
@@ -22,6 +22,10 @@ SYNCHRONIZER_PERIODS = 2
 
 SETTLING_PERIODS = 256
 SINE_FREQUENCY = 20e3
+
+# The whole-circuit bench counts the codes of these periods after reset.
+DC_SETTLE = 16
+DC_COUNTED = 256
 
 # Checks of the parameters
 SIZES = {"unit_ratio": UNITS, "latch_offsets": UNITS, "adder_gains": 3}
@@ -245,17 +249,22 @@ def checked_inputs(inputs, seed, reset_periods):
     return values
 
 
-def run(parameters, inputs, seed, reset_periods=RESET_PERIODS, select=dwa_selection):
+def run(parameters, inputs, seed, reset_periods=RESET_PERIODS, select=dwa_selection, errors=None):
     """Codes and states of every period, the reset periods included.
 
     In reset the integrators are held at zero and the flash gives code 0.
     Each later period n decides on V[n] = k_in Vin[n] + k_1 Vo1[n] + k_2 Vo2[n],
     selects units, and then integrates Vin[n] - DAC[n] into Vo1 and Vo1[n]
-    into Vo2.
+    into Vo2. errors, where given, are the input_errors of the same
+    parameters and seed, drawn once for runs that share them.
     """
     inputs = checked_inputs(inputs, seed, reset_periods)
     count = inputs.size
-    sampled = (inputs + input_errors(parameters, count, seed)).tolist()
+    if errors is None:
+        errors = input_errors(parameters, count, seed)
+    elif len(errors) != count:
+        raise ValueError("the input errors and the inputs differ in length")
+    sampled = (inputs + np.asarray(errors, dtype=float)).tolist()
     inputs = inputs.tolist()
 
     p = parameters
@@ -300,15 +309,56 @@ def run(parameters, inputs, seed, reset_periods=RESET_PERIODS, select=dwa_select
     return trace
 
 
-def simulate(parameters, inputs, seed, reset_periods=RESET_PERIODS, select=dwa_selection):
+def simulate(parameters, inputs, seed, reset_periods=RESET_PERIODS, select=dwa_selection, errors=None):
     """Code of every period, 0 to 7, the reset periods included."""
-    return run(parameters, inputs, seed, reset_periods, select).codes
+    return run(parameters, inputs, seed, reset_periods, select, errors).codes
 
 
 def sine_sndr_db(parameters, seed, dbfs=-3.0, samples=16384, frequency=SINE_FREQUENCY,
-                 window="hann", select=dwa_selection):
+                 window="hann", select=dwa_selection, errors=None):
     """SNDR of the model for a coherent sine, over the band, after SETTLING_PERIODS."""
     signal_bin = spectrum.coherent_bin(frequency, samples, SAMPLE_RATE)
     inputs = spectrum.sine_input(SETTLING_PERIODS + samples, signal_bin, samples, dbfs, parameters.vref)
-    codes = simulate(parameters, inputs, seed, select=select)[SETTLING_PERIODS:]
+    codes = simulate(parameters, inputs, seed, select=select, errors=errors)[SETTLING_PERIODS:]
     return spectrum.sndr_db(spectrum.checked_levels(codes), signal_bin, spectrum.band_edge_bin(samples), window)
+
+
+# ----------------------------------------------------------------------------
+# DC input
+# ----------------------------------------------------------------------------
+
+def dc_mean(parameters, dc_input, seed, settle=DC_SETTLE, counted=DC_COUNTED, errors=None):
+    """Mean output level of the counted periods at a DC input, from reset."""
+    codes = simulate(parameters, [dc_input] * (settle + counted), seed, errors=errors)[settle:]
+    return float(np.mean(level(np.array(codes))))
+
+
+def worst_dc_error(parameters, inputs, seed):
+    """(error, input) of the largest |mean level - input| over the DC inputs.
+
+    Every input sees the same seeded noise, so the draws are made once.
+    """
+    errors = input_errors(parameters, DC_SETTLE + DC_COUNTED, seed)
+    worst = None
+    for dc_input in inputs:
+        error = abs(dc_mean(parameters, dc_input, seed, errors=errors) - dc_input)
+        if worst is None or error > worst[0]:
+            worst = (error, dc_input)
+    if worst is None:
+        raise ValueError("no DC input to run")
+    return worst
+
+
+def flash_variants(parameters):
+    """The measured flash, then ideal thresholds, ideal offsets and both.
+
+    Ideal thresholds keep the latch offsets at a threshold scale of 1, and
+    ideal offsets keep the scale with every offset at 0.
+    """
+    zero = (0.0,) * UNITS
+    return {
+        "measured":         parameters,
+        "ideal_thresholds": replace(parameters, threshold_scale=1.0),
+        "ideal_offsets":    replace(parameters, latch_offsets=zero),
+        "ideal_flash":      replace(parameters, threshold_scale=1.0, latch_offsets=zero),
+    }

@@ -424,3 +424,49 @@ def test_model_codes_pass_the_code_checks():
         spectrum.checked_levels(codes[:-1] + [8])
     with pytest.raises(ValueError):
         spectrum.sndr_db(spectrum.checked_levels(codes[:1000]), 5, 8)
+
+
+# ----------------------------------------------------------------------------
+# DC means and flash variants
+# ----------------------------------------------------------------------------
+
+def test_dc_mean_counts_the_bench_periods():
+    parameters = model.LoopParameters.ideal()
+    codes = model.simulate(parameters, [0.3] * 272, 0)[16:]
+    assert model.dc_mean(parameters, 0.3, 0) == pytest.approx(float(np.mean(dcmean.level(np.array(codes)))))
+    assert model.dc_mean(parameters, -0.3, 0) == pytest.approx(-model.dc_mean(parameters, 0.3, 0), abs=1e-3)
+
+
+def test_worst_dc_error_in_both_orders():
+    parameters = dataclasses.replace(model.LoopParameters.ideal(), ota1_offset=4e-3)
+    inputs = [0.0, 0.21, -0.37]
+    errors = {value: abs(model.dc_mean(parameters, value, 0) - value) for value in inputs}
+    worst = max(errors, key=errors.get)
+    assert len(set(round(error, 9) for error in errors.values())) == 3
+    assert model.worst_dc_error(parameters, inputs, 0) == (pytest.approx(errors[worst]), worst)
+    assert model.worst_dc_error(parameters, inputs[::-1], 0) == (pytest.approx(errors[worst]), worst)
+    with pytest.raises(ValueError):
+        model.worst_dc_error(parameters, [], 0)
+
+
+def test_flash_variants_replace_only_their_own_fields():
+    measured = dataclasses.replace(model.LoopParameters.ideal(), threshold_scale=1.3,
+                                   latch_offsets=(0.01, -0.02, 0.0, 0.03, 0.0, 0.0, -0.01), ota1_gain=500.0)
+    variants = model.flash_variants(measured)
+    assert variants["measured"] is measured
+    assert variants["ideal_thresholds"].threshold_scale == 1.0
+    assert variants["ideal_thresholds"].latch_offsets == measured.latch_offsets
+    assert variants["ideal_offsets"].threshold_scale == 1.3
+    assert variants["ideal_offsets"].latch_offsets == (0.0,) * 7
+    assert variants["ideal_flash"] == dataclasses.replace(measured, threshold_scale=1.0, latch_offsets=(0.0,) * 7)
+    assert all(variant.ota1_gain == 500.0 for variant in variants.values())
+
+
+def test_shared_input_errors_give_the_same_codes():
+    parameters = dataclasses.replace(model.LoopParameters.ideal(), ktc_noise=2e-3, ota1_flicker=1e-3)
+    errors = model.input_errors(parameters, 300, 5)
+    inputs = [0.27] * 300
+    assert model.simulate(parameters, inputs, 5, errors=errors) == model.simulate(parameters, inputs, 5)
+    assert model.simulate(parameters, inputs, 5, errors=errors) != model.simulate(parameters, inputs, 6)
+    with pytest.raises(ValueError):
+        model.simulate(parameters, inputs, 5, errors=errors[:-1])
