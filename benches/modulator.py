@@ -6,7 +6,7 @@
 import os
 import re
 import sys
-import time
+from time import process_time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -159,14 +159,14 @@ def main():
         temp = float(ngspice.environment("SIGNOFF_TEMP"))
         parameters, _, block_cpu = blocks.measure(header, netlist, folder, vdd, temp, vin_cm)
         parameters["vref"] = found["vrefp_pin"] - found["vrefn_pin"]
-        started = time.process_time()
+        started = process_time()
         transistors = float(sum(dcmean.level(code) for code in codes) / len(codes))
         for name, variant in model.flash_variants(model.LoopParameters(**parameters)).items():
             suffix = "" if name == "measured" else f"_{name}"
             gap = abs(model.dc_mean(variant, dc_input, 0, settle, counted) - transistors) * 100
             print(f"model_gap{suffix}_pct = {gap:.4f}")
         print(f"model_block_cpu_s = {sum(block_cpu.values()):.1f}")
-        print(f"model_cpu_s = {time.process_time() - started:.1f}")
+        print(f"model_cpu_s = {process_time() - started:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {int(found['time_points'])}")
     for label, name in (("Rejected timepoints", "rejected_points"), ("Transient iterations", "iterations")):

@@ -289,13 +289,16 @@ def slew_for_tail(step, tau, extrapolated):
     return magnitude / ((low + high) / 2 * tau)
 
 
-def settling(time, output, initial, start, stop):
+def settling(time, output, initial, start, stop, linear_ok=False):
     """Time constant and slew rate of a step from the switching instant start.
 
     initial is the output held before the step and the final value the
     output at stop. The tail is every sample after the last one that lay
     TAIL_FROM of the step or more away from it, down to TAIL_TO of the step,
-    all on the side the output came from.
+    all on the side the output came from. A step that settles linearly
+    leaves the slew rate unknown and fails, unless linear_ok, which gives
+    |step| / tau, the least slew rate at which the model's law keeps this
+    step linear.
     """
     time = np.asarray(time, float)
     output = np.asarray(output, float)
@@ -321,6 +324,8 @@ def settling(time, output, initial, start, stop):
     if not slope < 0:
         raise BlockError("the tail does not decay")
     tau = -1 / slope
+    if linear_ok and math.exp(intercept) <= abs(step) * (1 + 1e-9):
+        return Settling(step, tau, abs(step) / tau, int(np.count_nonzero(tail)))
     return Settling(step, tau, slew_for_tail(step, tau, math.exp(intercept)), int(np.count_nonzero(tail)))
 
 
@@ -509,8 +514,8 @@ def integrators(wave, capacitances, vdd, vin_cm, full_scale):
         raise WaveformError(f"P2E does not fall in period {full_scale}")
     stop = base + SETTLED_AT
     index = full_scale - 1
-    step1 = settling(time, output1, held1[index], switched1, stop)
-    step2 = settling(time, output2, held2[index], switched2, stop)
+    step1 = settling(time, output1, held1[index], switched1, stop, linear_ok=True)
+    step2 = settling(time, output2, held2[index], switched2, stop, linear_ok=True)
 
     # First integrator: capacitor ratios, parasitic, and the steps against them
     ratios = capacitance_ratios(capacitances)

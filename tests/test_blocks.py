@@ -57,6 +57,22 @@ def test_a_step_that_does_not_slew_has_no_slew_rate():
         blocks.settling(time, output, 0.0, 2e-9, 29e-9)
 
 
+def test_a_linear_step_may_take_the_least_slew_rate():
+    time = np.linspace(0, 30e-9, 3001)
+    output = 0.05 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.7e-9))
+    found = blocks.settling(time, output, 0.0, 2e-9, 29e-9, linear_ok=True)
+    assert found.tau == pytest.approx(0.7e-9, rel=0.03)
+    assert found.slew == pytest.approx(0.05 / 0.7e-9, rel=0.03)
+    falling = blocks.settling(time, -output, 0.0, 2e-9, 29e-9, linear_ok=True)
+    assert falling.slew == pytest.approx(found.slew, rel=1e-6) and falling.step < 0
+
+
+def test_a_slewed_step_keeps_its_slew_rate_when_linear_steps_are_allowed():
+    time, output = slewed_step(0.7e-9, 0.15e9, 0.5)
+    found = blocks.settling(time, output, 0.0, 2e-9, 29e-9, linear_ok=True)
+    assert found.slew == pytest.approx(0.15e9, rel=0.03)
+
+
 def test_slew_for_tail_inverts_the_model():
     tau, slew, step = 1e-9, 0.2e9, 0.5
     slewing = step / slew - tau
