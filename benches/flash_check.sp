@@ -161,6 +161,9 @@ echo "tap_step_ripple_mv = $&tap_step_ripple_mv"
 echo "ladder_ua = $&ladder_ua"
 
 * thresholds
+* Period k decides on ramp_start + (k - ramp_first + 1) ramp_step, because its
+* step rises 45 ns into the period before, so a latch that first rises in
+* period k has its threshold half a step below that.
 let tfirst = ramp_first * tper + 20n
 let tcheck = ramp_first * tper + 40n
 let tend = tstop
@@ -169,7 +172,7 @@ meas tran start0 find v(d0) at=$&tcheck
 let tafter = up0 + 2n
 meas tran after0 min v(d0) from=$&tafter to=$&tend
 if start0 < 0.9 and after0 > 0.9
-  let threshold0 = ramp_start + ramp_step * (floor(up0 / tper) - ramp_first - 0.5)
+  let threshold0 = ramp_start + ramp_step * (floor(up0 / tper) - ramp_first + 0.5)
   echo "threshold_0 = $&threshold0"
 end
 
@@ -178,7 +181,7 @@ meas tran start1 find v(d1) at=$&tcheck
 let tafter = up1 + 2n
 meas tran after1 min v(d1) from=$&tafter to=$&tend
 if start1 < 0.9 and after1 > 0.9
-  let threshold1 = ramp_start + ramp_step * (floor(up1 / tper) - ramp_first - 0.5)
+  let threshold1 = ramp_start + ramp_step * (floor(up1 / tper) - ramp_first + 0.5)
   echo "threshold_1 = $&threshold1"
 end
 
@@ -187,7 +190,7 @@ meas tran start2 find v(d2) at=$&tcheck
 let tafter = up2 + 2n
 meas tran after2 min v(d2) from=$&tafter to=$&tend
 if start2 < 0.9 and after2 > 0.9
-  let threshold2 = ramp_start + ramp_step * (floor(up2 / tper) - ramp_first - 0.5)
+  let threshold2 = ramp_start + ramp_step * (floor(up2 / tper) - ramp_first + 0.5)
   echo "threshold_2 = $&threshold2"
 end
 
@@ -196,7 +199,7 @@ meas tran start3 find v(d3) at=$&tcheck
 let tafter = up3 + 2n
 meas tran after3 min v(d3) from=$&tafter to=$&tend
 if start3 < 0.9 and after3 > 0.9
-  let threshold3 = ramp_start + ramp_step * (floor(up3 / tper) - ramp_first - 0.5)
+  let threshold3 = ramp_start + ramp_step * (floor(up3 / tper) - ramp_first + 0.5)
   echo "threshold_3 = $&threshold3"
 end
 
@@ -205,7 +208,7 @@ meas tran start4 find v(d4) at=$&tcheck
 let tafter = up4 + 2n
 meas tran after4 min v(d4) from=$&tafter to=$&tend
 if start4 < 0.9 and after4 > 0.9
-  let threshold4 = ramp_start + ramp_step * (floor(up4 / tper) - ramp_first - 0.5)
+  let threshold4 = ramp_start + ramp_step * (floor(up4 / tper) - ramp_first + 0.5)
   echo "threshold_4 = $&threshold4"
 end
 
@@ -214,7 +217,7 @@ meas tran start5 find v(d5) at=$&tcheck
 let tafter = up5 + 2n
 meas tran after5 min v(d5) from=$&tafter to=$&tend
 if start5 < 0.9 and after5 > 0.9
-  let threshold5 = ramp_start + ramp_step * (floor(up5 / tper) - ramp_first - 0.5)
+  let threshold5 = ramp_start + ramp_step * (floor(up5 / tper) - ramp_first + 0.5)
   echo "threshold_5 = $&threshold5"
 end
 
@@ -223,7 +226,7 @@ meas tran start6 find v(d6) at=$&tcheck
 let tafter = up6 + 2n
 meas tran after6 min v(d6) from=$&tafter to=$&tend
 if start6 < 0.9 and after6 > 0.9
-  let threshold6 = ramp_start + ramp_step * (floor(up6 / tper) - ramp_first - 0.5)
+  let threshold6 = ramp_start + ramp_step * (floor(up6 / tper) - ramp_first + 0.5)
   echo "threshold_6 = $&threshold6"
 end
 

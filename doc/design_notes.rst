@@ -462,3 +462,24 @@ given.
     1.37 times the ideal thresholds, with D6 at +1.12 V, wider than at any
     locked corner. No fix yet, and it stands on the list of open items.
 
+
+7.4 The flash bench read every threshold one step low.
+    Each staircase step of benches/flash_check.sp rises 45 ns into the
+    period before the one that decides on it, so period k holds one step
+    more than the threshold formula assumed, and every threshold that the
+    bench printed lay 8 mV of V (one step) low. The model's block
+    simulation showed it when its thresholds were set beside the bench's.
+    The formula now takes the midpoint of the last step below and the first
+    step above. The flash record's tables predate the fix and were not
+    rerun.
+
+7.5 The flash thresholds depend on the charge tolerance.
+    With ngspice's default charge tolerance of 1e-14 C, which is volts on
+    the latches' femtofarad nodes, the thresholds of the flash bench moved
+    by up to 70 mV of V with the inputs of earlier periods, and at ss_cold
+    the staircase failed. At 1e-16 C the same sequence gave one threshold a
+    latch and the ss_cold staircase completed. The model's flash run uses
+    1e-16 C. A 36-period whole run at ss_cold, +0.5 FS with 1e-16 C read
+    threshold_error_pct 32 % against 43 % at the default, at twice the CPU,
+    so the whole runs keep the default and part of their threshold spread
+    is numerical (Whole-circuit runs, Section 3.9).
