@@ -394,3 +394,30 @@ iterations hardly change, so the saving of 15 % to 23 % of the CPU comes
 from the devices that no longer need evaluating. The drive lines are now
 charged by the logic's bridge, so their few microwatts no longer appear in
 power_mw, as the SEL lines' did not before.
+
+3.9 Charge tolerance
+~~~~~~~~~~~~~~~~~~~~
+
+The flash's block simulation for the model showed that its thresholds move
+with ngspice's default charge tolerance (design notes, 7.5). Two 36-period
+runs of the modulator bench through ``signoff sim`` (12 settling, 24
+counted, schematic, with the DAC drive of Section 3.8) repeated the points
+of that section with ``chgtol=1e-16`` added to the deck's options.
+
+============== ============= ======= ======== ======== ========== =============== ===================
+Point          Charge tol.   cpu_s   accepted rejected iterations decision_errors threshold_error_pct
+============== ============= ======= ======== ======== ========== =============== ===================
+tt, +0.5 FS    default       123.3   7552     2744     46189      0               2.28
+tt, +0.5 FS    1e-16 C       248.4   21488    8171     99784      0               0.67
+ss_cold, +0.5  default       120.5   7779     2790     47378      1 (reset)       42.99
+ss_cold, +0.5  1e-16 C       274.9   23597    9750     112072     1 (reset)       31.99
+============== ============= ======= ======== ======== ========== =============== ===================
+
+At tt the codes are the same in all 36 periods but the last. At ss_cold
+they agree up to period 10, including the decision error after reset, and
+then follow another path of the loop, with no decision error in either. The
+tighter tolerance takes about twice the CPU and three times the points, so
+the deck keeps the default. About a quarter of the ss_cold threshold spread
+that the whole runs read is therefore numerical, and the rest (thresholds
+about 1.3 times their taps) agrees with the model's flash run at the same
+corner (threshold scale 1.31).
