@@ -39,7 +39,9 @@ def main():
     temp = float(ngspice.environment("SIGNOFF_TEMP"))
     vin_cm = float(os.environ.get("SIGNOFF_VIN_CM", "0.9"))
 
-    parameters, extras, cpu = blocks.measure(header, netlist, folder, vdd, temp, vin_cm)
+    # The recorded runs of the latches' memory add its sweeps to the flash run.
+    memory = os.environ.get("MODEL_FLASH_MEMORY") == "1"
+    parameters, extras, cpu = blocks.measure(header, netlist, folder, vdd, temp, vin_cm, memory)
 
     print("# model parameters from block simulations of the schematic netlists, SI units")
     for name, value in parameters.items():

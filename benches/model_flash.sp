@@ -14,8 +14,9 @@ model_flash: adder gains and flash thresholds for the behavioural model
 .param resolution = 10m
 .param cal_v1     = 100m
 .param cal_v2     = 200m
+.param memory     = 1
 .csparam tper={tper} periods={periods} resolution={resolution}
-.csparam cal_v1={cal_v1} cal_v2={cal_v2} vdd={vdd}
+.csparam cal_v1={cal_v1} cal_v2={cal_v2} vdd={vdd} memory={memory}
 .csparam tstop={(periods + 1) * tper + 35n}
 
 * ----------------------------------------------------------------------------
@@ -258,7 +259,11 @@ while n lt periods
       end
     else
       * sweeps: one period above D6, then down and up across every
-      * threshold, then the adder's calibration
+      * threshold, then the adder's calibration; without the latch memory
+      * sweeps only the calibration
+      if memory eq 0 and sweep lt 15
+        let sweep = 15
+      end
       if sweep eq 0
         let vnext = found[6] + 0.15
       end

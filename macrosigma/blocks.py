@@ -572,7 +572,7 @@ def integrators(wave, capacitances, vdd, vin_cm, full_scale):
     return parameters, extras
 
 
-def flash(wave, vdd):
+def flash(wave, vdd, sweeps=FLASH_SWEEPS):
     """Adder gains, thresholds and references from the run of benches/model_flash.sp."""
     time = wave["time"]
     strobes = [edge for edge in rising_edges(time, wave["v(strobe)"], vdd / 2) if edge > PERIOD]
@@ -609,13 +609,13 @@ def flash(wave, vdd):
     gain, weight1, weight2, offset, residual = adder_gains(inputs, first, second, sums)
     values = inputs + weight1 * first + weight2 * second
     numbers = np.array(periods)
-    if numbers.size < UNITS + FLASH_SWEEPS + FLASH_CALIBRATION:
+    if numbers.size < UNITS + sweeps + FLASH_CALIBRATION:
         raise WaveformError(f"the flash run ended after {numbers.size} periods, before its calibration")
     stepped = (np.abs(first) > 1e-3) | (np.abs(second) > 1e-3)
     if np.any(stepped[:-FLASH_CALIBRATION]) or not np.all(stepped[-FLASH_CALIBRATION:]):
         raise WaveformError("Vo1 and Vo2 must step in the last four periods and only there")
     used = numbers <= numbers[-1] - FLASH_CALIBRATION
-    searched = numbers[used] <= numbers[-1] - FLASH_CALIBRATION - FLASH_SWEEPS
+    searched = numbers[used] <= numbers[-1] - FLASH_CALIBRATION - sweeps
     thresholds = latch_thresholds(values[used], previous[used], decisions[used], searched)
     pins = float(np.mean(sample(time, differential(wave, "v(vrefp)", "v(vrefn)"),
                                 np.arange(1, periods[-1] + 1) * PERIOD)))
@@ -642,7 +642,8 @@ def flash(wave, vdd):
         if shift is not None:
             extras[f"hysteresis_{latch}_mv"] = shift[0] * 1e3
             extras[f"hysteresis_width_{latch}_mv"] = shift[1] * 1e3
-        extras[f"sticky_{latch}"] = int(item.sticky)
+        if sweeps:
+            extras[f"sticky_{latch}"] = int(item.sticky)
         extras[f"state_brackets_{latch}"] = item.below + item.above
     return parameters, extras
 
@@ -658,12 +659,14 @@ def noise_terms(header, netlist, folder, temp, vin_cm):
     return parameters, terms.cpu
 
 
-def measure(header, netlist, folder, vdd, temp, vin_cm=0.9):
+def measure(header, netlist, folder, vdd, temp, vin_cm=0.9, memory=False):
     """Every parameter of the model at one corner and sample.
 
     Returns (parameters, extras, cpu), where parameters holds the model's
     fields, extras the figures behind them and cpu the CPU seconds of each
-    simulation.
+    simulation. memory adds the flash sweeps that test each latch just
+    beyond its threshold after the other decision, which the parameters do
+    not use.
     """
     folder = Path(folder)
     cpu = {}
@@ -673,9 +676,9 @@ def measure(header, netlist, folder, vdd, temp, vin_cm=0.9):
     parameters, extras = integrators(read_wrdata(folder / "integrators.txt"), ngspice.measures(log),
                                      vdd, vin_cm, full_scale)
 
-    text = deck_text(FLASH_DECK, header, netlist, {"vin_cm": repr(vin_cm)})
+    text = deck_text(FLASH_DECK, header, netlist, {"vin_cm": repr(vin_cm), "memory": str(int(memory))})
     _, cpu["flash"] = ngspice.run(text, folder, "model_flash")
-    found, more = flash(read_wrdata(folder / "flash.txt"), vdd)
+    found, more = flash(read_wrdata(folder / "flash.txt"), vdd, FLASH_SWEEPS if memory else 0)
     parameters.update(found)
     extras.update(more)
 
