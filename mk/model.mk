@@ -8,9 +8,10 @@ MODEL_SAMPLES ?= 20
 
 .PHONY: model-corners model-levels model-flash model-sine model-test
 
-# the sndr rows' runs: every corner without mismatch and with its samples
+# the sndr rows' runs: every corner without mismatch, with the latches' memory
+# sweeps, and the mismatch samples as CI runs them
 model-corners: rtl
-	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-corners
+	-MODEL_FLASH_MEMORY=1 signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-corners
 	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j $(JOBS) --out build/model-samples
 	$(PYTHON) scripts/model_record.py corners build/model-corners build/model-samples
 
