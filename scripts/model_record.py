@@ -79,14 +79,25 @@ def parameters(figures):
     return model.LoopParameters(**values)
 
 
-def points(folder, bench):
-    """{(corner, seed or 0, conditions): figures} of every run of a bench in a signoff sim folder."""
+def points(folder, bench, failures=None):
+    """{(corner, seed or 0, conditions): figures} of every run of a bench in a signoff sim folder.
+
+    A failed run fails the reading, unless failures is a dict, which then
+    takes its key and the bench's message.
+    """
     found = {}
     logs = sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
     if not logs:
         raise RecordError(f"{folder} holds no run of the {bench} bench")
     for log in logs:
-        found[point_key(log.parent.name)] = read_figures(log)
+        key = point_key(log.parent.name)
+        try:
+            found[key] = read_figures(log)
+        except RecordError:
+            if failures is None:
+                raise
+            message = re.search(r"bench failed: (.*)", log.read_text(errors="replace"))
+            failures[key] = message[1].strip() if message else "no figures"
     return found
 
 
@@ -107,7 +118,7 @@ def point_key(name):
 # Sections
 # ----------------------------------------------------------------------------
 
-def corners_section(runs, commit):
+def corners_section(runs, failures, commit):
     rows = []
     for corner in sorted({corner for corner, _, _ in runs}):
         nominal = [figures for (name, seed, _), figures in runs.items() if name == corner and seed == 0]
@@ -119,7 +130,8 @@ def corners_section(runs, commit):
             f"{nominal[0]['sndr_db']:.1f}" if nominal else "not run",
             f"{worst[1]['sndr_db']:.1f} (seed {worst[0]})" if worst else "not run",
             f"{statistics.median(item['sndr_db'] for item in samples.values()):.1f}" if samples else "",
-            f"{len(samples)}",
+            f"{len(samples)}" + (f" (+{sum(1 for key in failures if key[0] == corner)} failed)"
+                                 if any(key[0] == corner for key in failures) else ""),
             f"{max(figures['dc_error_mv'] for (name, _, _), figures in runs.items() if name == corner):.2f}",
             f"{min(cpu):.0f} to {max(cpu):.0f}",
         ])
@@ -133,6 +145,11 @@ to +0.8 FS. CPU is that of the block simulations and the model together.
 {flash_offset.table(["Corner", "SNDR, no mismatch (dB)", "Worst sample (dB)", "Median (dB)", "Samples",
                      "Worst DC error (mV)", "CPU (s)"], rows)}
 """
+    if failures:
+        text += "\nThe runs below gave no figure, so the sndr row is not measured there.\n\n"
+        text += flash_offset.table(["Run", "Bench message"],
+                                   [[f"{corner}, sample {seed}" if seed else corner, message]
+                                    for (corner, seed, _), message in sorted(failures.items())]) + "\n"
     return text
 
 
@@ -227,16 +244,17 @@ def main(argv=None):
 
     commit = flash_offset.revision()
     if arguments.command == "corners":
-        runs = {}
+        runs, failures = {}, {}
         for folder in arguments.folder:
-            runs.update(points(folder, "model"))
-        flash_offset.replace_section(arguments.record, "2. Model bench at the corners", corners_section(runs, commit))
+            runs.update(points(folder, "model", failures))
+        flash_offset.replace_section(arguments.record, "2. Model bench at the corners",
+                                     corners_section(runs, failures, commit))
     elif arguments.command == "flash":
         whole = {}
         for folder in arguments.whole:
             whole.update(points(folder, "modulator"))
         flash_offset.replace_section(arguments.record, "4. The flash in the loop",
-                                     flash_section(points(arguments.model, "model"), whole, commit))
+                                     flash_section(points(arguments.model, "model", {}), whole, commit))
     else:
         runs = points(arguments.folder, "model")
         nominal = [figures for (corner, seed, _), figures in runs.items() if corner == arguments.corner and not seed]

@@ -78,3 +78,15 @@ def test_flash_section_needs_the_gaps(tmp_path):
     write_runs(tmp_path, {"tt_sample_1": 80.0})
     with pytest.raises(model_record.RecordError):
         model_record.flash_section(model_record.points(tmp_path, "model"), {}, "abc1234")
+
+
+def test_failed_runs_are_kept_apart_when_asked(tmp_path):
+    write_runs(tmp_path, {"tt_sample_1": 80.0, "tt_sample_2": 81.0})
+    (tmp_path / "spec" / "model" / "tt_sample_2" / "command.log").write_text("model bench failed: no flash.txt\n")
+    with pytest.raises(model_record.RecordError):
+        model_record.points(tmp_path, "model")
+    failures = {}
+    runs = model_record.points(tmp_path, "model", failures)
+    assert list(runs) == [("tt", 1, "")] and failures == {("tt", 2, ""): "no flash.txt"}
+    text = model_record.corners_section(runs, failures, "abc1234")
+    assert "1 (+1 failed)" in text and "no flash.txt" in text

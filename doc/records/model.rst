@@ -67,3 +67,31 @@ output swing (the step fits at ss_hot and ff_hot leave 90 uV to 200 uV rms),
 or the mismatch of switches other than through the offset and injection.
 Each block simulation parses the netlist with the sample's seed on its own,
 so the three decks of a sample draw their mismatch apart.
+
+2. Model bench at the corners
+-----------------------------
+
+The model bench ran through ``signoff sim`` at each corner without mismatch
+and in the mismatch samples listed, on the schematic netlists of commit
+b6a772a. SNDR is the model's at -3 dBFS in the 125 kHz band, and the DC
+error is the worst of its 256-code means against 33 DC inputs from -0.8 FS
+to +0.8 FS. CPU is that of the block simulations and the model together.
+
+=======  ======================  =================  ===========  ==============  ===================  =========
+Corner   SNDR, no mismatch (dB)  Worst sample (dB)  Median (dB)  Samples         Worst DC error (mV)  CPU (s)
+=======  ======================  =================  ===========  ==============  ===================  =========
+ff_hot   84.3                    80.1 (seed 15)     83.2         20              5.36                 51 to 86
+ss_cold  85.7                    80.7 (seed 8)      82.3         18 (+2 failed)  4.91                 59 to 104
+ss_hot   85.6                    80.3 (seed 12)     82.6         19 (+1 failed)  5.36                 56 to 99
+tt       85.2                    81.7 (seed 12)     83.6         20              6.03                 66 to 98
+=======  ======================  =================  ===========  ==============  ===================  =========
+
+The runs below gave no figure, so the sndr row is not measured there.
+
+==================  ========================================================================
+Run                 Bench message
+==================  ========================================================================
+ss_cold, sample 10  integrator 1 output common mode = 0.8393 V, more than 50 mV from 0.899 V
+ss_cold, sample 17  Vo1 and Vo2 must step in the last four periods and only there
+ss_hot, sample 10   the thresholds do not rise from D0 to D6
+==================  ========================================================================
