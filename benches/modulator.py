@@ -10,11 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from macrosigma import dcmean, ngspice, waveforms  # noqa: E402
+from macrosigma import dcmean, ngspice, periods, waveforms  # noqa: E402
 
 DECK = ngspice.ROOT / "benches" / "modulator_dc.sp"
-SAMPLE_AT = 55e-9  # late in P2, when SEL drives the DAC
-BEFORE_STROBE = 0.1e-9
 
 
 def main():
@@ -58,84 +56,42 @@ def main():
         if name not in found:
             raise ngspice.SimulationError(f"the run printed no {name}; see {folder}/modulator_dc.log")
 
-    # Sampled logic
-    wave = waveforms.read_wrdata(folder / "digital.txt")
-    time = wave["time"]
-    instants = [index * period + SAMPLE_AT for index in range(settle + counted)]
-
-    def bits(prefix, count):
-        columns = [waveforms.logic_levels(waveforms.sample(time, wave[f"{prefix}{index}"], instants), vdd)
-                   for index in range(count)]
-        return [list(row) for row in zip(*columns)]
-
-    thermo, sel, code = bits("xdut.d", 7), bits("xdut.sel", 7), bits("code", 3)
-    release = waveforms.rising_edges(time, wave["rst_n"], vdd / 2)
-    if not release:
-        raise waveforms.WaveformError("RST_N never rises")
-    edges = [edge for edge in waveforms.rising_edges(time, wave["xdut.lclk"], vdd / 2) if edge > release[0]]
-    # The pointer's two-stage reset synchronizer lets it step from the third edge on.
-    running = edges[2:]
-    steps = [any(instant < edge <= instant + period for edge in running) for instant in instants]
-    first = next(index for index, instant in enumerate(instants) if instant > release[0])
-    report = dcmean.check_dwa(thermo, sel, code, steps, first)
-    for message in report.messages:
-        print(f"# dwa: {message}")
-
-    # Decisions against the sum at the strobe
+    # Period samples
     analog = waveforms.read_wrdata(folder / "analog.txt")
-    strobes = [edge for edge in waveforms.rising_edges(analog["time"], analog["xdut.strobe"], vdd / 2)
-               if edge > release[0]]
-    decided, sums = [], []
-    for index, instant in enumerate(instants):
-        inside = [edge for edge in strobes if instant - SAMPLE_AT <= edge < instant]
-        if not inside:
-            if decided:
-                raise waveforms.WaveformError(f"period {index} has no strobe")
-            continue
-        total = waveforms.sample(analog["time"], analog["xdut.sump"] - analog["xdut.sumn"], [inside[-1] - BEFORE_STROBE])
-        decided.append(index)
-        sums.append(float(total[0]))
-    counts = [None if None in word else sum(word) for word in (thermo[index] for index in decided)]
-    wrong = dcmean.decision_errors(sums, counts)
-    for period in wrong[:10]:
-        print(f"# decision: period {decided[period]}: code {counts[period]} for a sum of {sums[period] * 1e3:.1f} mV")
-
-    # Phase non-overlap at the circuit's own load, from reset release on
-    gap_12 = waveforms.nonoverlap(analog["time"], analog["xdut.p1"], analog["xdut.p2"], vdd / 2, release[0])
-    gap_21 = waveforms.nonoverlap(analog["time"], analog["xdut.p2"], analog["xdut.p1"], vdd / 2, release[0])
-
-    # Thresholds as the loop sees them, over the counted periods
-    counted_periods = [position for position, index in enumerate(decided) if index >= settle]
-    words = [None if None in thermo[decided[position]] else thermo[decided[position]] for position in counted_periods]
-    ranges = dcmean.latch_thresholds([sums[position] for position in counted_periods], words)
-    for latch, bounds in enumerate(ranges):
+    digital = waveforms.read_wrdata(folder / "digital.txt")
+    run = periods.measure(analog, digital, vdd, period, settle, counted)
+    for message in run.dwa.messages:
+        print(f"# dwa: {message}")
+    for position in run.wrong[:10]:
+        print(f"# decision: period {run.decided[position]}: code {run.counts[position]}"
+              f" for a sum of {run.sums[position] * 1e3:.1f} mV")
+    for latch, bounds in enumerate(run.ranges):
         if bounds is not None:
             ideal = dcmean.threshold(latch, dcmean.ADDER_GAIN)
             print(f"# threshold D{latch}: {bounds[0] * 1e3:.1f} mV to {bounds[1] * 1e3:.1f} mV"
                   f" (ideal {ideal * 1e3:.1f} mV), {bounds[2]} on the wrong side")
     # A loop that only toggles the middle latch (3 and 4 at 0 FS) shows no
     # outer threshold, so the figure is left out rather than read as 0.
-    outer = any(bounds is not None for latch, bounds in enumerate(ranges) if latch != dcmean.UNITS // 2)
+    outer = any(bounds is not None for latch, bounds in enumerate(run.ranges) if latch != dcmean.UNITS // 2)
     if outer:
-        threshold_error, threshold_latch = dcmean.threshold_error_pct(ranges)
+        threshold_error, threshold_latch = dcmean.threshold_error_pct(run.ranges)
     else:
         print("# threshold: no outer latch decided both ways, so threshold_error_pct is not printed")
 
     # Figures
-    codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
     power = dcmean.supply_power_mw([(vdd, found["idd_avg"]), (vrefp, found["irefp_avg"]), (vrefn, found["irefn_avg"])])
-    print(f"mean_error_pct = {dcmean.mean_error_pct(codes, dc_input):.4f}")
-    print(f"code_mean = {sum(codes) / len(codes):.4f}")
+    print(f"mean_error_pct = {dcmean.mean_error_pct(run.codes, dc_input):.4f}")
+    print(f"code_mean = {sum(run.codes) / len(run.codes):.4f}")
     print(f"power_mw = {power:.4f}")
-    print(f"decision_errors = {len(wrong)}")
+    print(f"decision_errors = {len(run.wrong)}")
     if outer:
         print(f"threshold_error_pct = {threshold_error:.2f}")
         print(f"threshold_worst_latch = {threshold_latch}")
-    print(f"nonoverlap_12_ns = {gap_12 * 1e9:.3f}")
-    print(f"nonoverlap_21_ns = {gap_21 * 1e9:.3f}")
-    print(f"dwa_errors = {report.errors}")
-    print(f"dwa_unknowns = {report.unknowns}")
-    print(f"dwa_use_spread = {report.use_spread}")
+    print(f"nonoverlap_12_ns = {run.gap_12 * 1e9:.3f}")
+    print(f"nonoverlap_21_ns = {run.gap_21 * 1e9:.3f}")
+    print(f"dwa_errors = {run.dwa.errors}")
+    print(f"dwa_unknowns = {run.dwa.unknowns}")
+    print(f"dwa_use_spread = {run.dwa.use_spread}")
     print(f"ref_pins_v = {found['vrefp_pin'] - found['vrefn_pin']:.6f}")
     print(f"ref_drop_mv = {((vrefp - vrefn) - (found['vrefp_pin'] - found['vrefn_pin'])) * 1e3:.4f}")
     print(f"ladder_ua = {abs(found['ladder_a']) * 1e6:.3f}")

@@ -1,0 +1,87 @@
+# ============================================================================
+# periods.py    period samples of a whole-modulator run
+# ============================================================================
+
+from dataclasses import dataclass
+
+from . import dcmean, waveforms
+
+SAMPLE_AT = 55e-9  # late in P2, when SEL drives the DAC
+BEFORE_STROBE = 0.1e-9
+
+
+@dataclass
+class Periods:
+    thermo: list
+    sel: list
+    code: list
+    release: float
+    dwa: dcmean.DwaReport
+    decided: list
+    sums: list
+    counts: list
+    wrong: list
+    gap_12: float
+    gap_21: float
+    codes: list
+    ranges: list
+
+
+def measure(analog, digital, vdd, period, settle, counted):
+    """Sample every period of a run and check its decisions and selections.
+
+    analog and digital are the columns of the deck's analog.txt and
+    digital.txt. Bits are sampled SAMPLE_AT into each period, the sum
+    BEFORE_STROBE ahead of the period's strobe. codes holds the counted
+    periods' output codes, None where a bit was unknown.
+    """
+    time = digital["time"]
+    instants = [index * period + SAMPLE_AT for index in range(settle + counted)]
+
+    def bits(prefix, count):
+        columns = [waveforms.logic_levels(waveforms.sample(time, digital[f"{prefix}{index}"], instants), vdd)
+                   for index in range(count)]
+        return [list(row) for row in zip(*columns)]
+
+    # Selections
+    thermo, sel, code = bits("xdut.d", 7), bits("xdut.sel", 7), bits("code", 3)
+    release = waveforms.rising_edges(time, digital["rst_n"], vdd / 2)
+    if not release:
+        raise waveforms.WaveformError("RST_N never rises")
+    edges = [edge for edge in waveforms.rising_edges(time, digital["xdut.lclk"], vdd / 2) if edge > release[0]]
+    # The pointer's two-stage reset synchronizer lets it step from the third edge on.
+    running = edges[2:]
+    steps = [any(instant < edge <= instant + period for edge in running) for instant in instants]
+    first = next(index for index, instant in enumerate(instants) if instant > release[0])
+    dwa = dcmean.check_dwa(thermo, sel, code, steps, first)
+
+    # Decisions against the sum at the strobe
+    strobes = [edge for edge in waveforms.rising_edges(analog["time"], analog["xdut.strobe"], vdd / 2)
+               if edge > release[0]]
+    decided, sums = [], []
+    for index, instant in enumerate(instants):
+        inside = [edge for edge in strobes if instant - SAMPLE_AT <= edge < instant]
+        if not inside:
+            if decided:
+                raise waveforms.WaveformError(f"period {index} has no strobe")
+            continue
+        total = waveforms.sample(analog["time"], analog["xdut.sump"] - analog["xdut.sumn"],
+                                 [inside[-1] - BEFORE_STROBE])
+        decided.append(index)
+        sums.append(float(total[0]))
+    if not decided:
+        raise waveforms.WaveformError("no strobe after reset")
+    counts = [None if None in word else sum(word) for word in (thermo[index] for index in decided)]
+    wrong = dcmean.decision_errors(sums, counts)
+
+    # Phase non-overlap at the circuit's own load, from reset release on
+    gap_12 = waveforms.nonoverlap(analog["time"], analog["xdut.p1"], analog["xdut.p2"], vdd / 2, release[0])
+    gap_21 = waveforms.nonoverlap(analog["time"], analog["xdut.p2"], analog["xdut.p1"], vdd / 2, release[0])
+
+    # Thresholds as the loop sees them, over the counted periods
+    counted_periods = [position for position, index in enumerate(decided) if index >= settle]
+    words = [None if None in thermo[decided[position]] else thermo[decided[position]] for position in counted_periods]
+    ranges = dcmean.latch_thresholds([sums[position] for position in counted_periods], words)
+
+    codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
+    return Periods(thermo, sel, code, release[0], dwa, decided, sums, counts, wrong, gap_12, gap_21, codes, ranges)

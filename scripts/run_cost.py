@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_cost.py    solver cost of short whole-modulator runs
+# ============================================================================
+"""Runs the whole modulator deck for 36 periods and prints what each run cost.
+
+    run_cost.py [--corners tt] [--inputs 0.5] [--label NAME] [--jobs 3] [--reuse]
+    run_cost.py histogram FOLDER [--bin 0.5]
+    run_cost.py load [--corners tt]
+
+Models come from $PDK_ROOT. Runs go to build/run-cost/LABEL/CORNER_INPUT/.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from itertools import repeat
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import flash_offset  # noqa: E402
+from macrosigma import dcmean, ngspice, periods, waveforms  # noqa: E402
+
+DECK = ROOT / "benches" / "modulator_dc.sp"
+WORK = ROOT / "build" / "run-cost"
+IMAGE = ROOT / "build" / "rtl" / "dwa_cosim.vvp"
+CLOCKS = "clock.txt"
+CLOCK_NODES = ["CLK", "xdut.P1", "xdut.P1E", "xdut.P2", "xdut.P2E", "xdut.STROBE", "xdut.LCLK"]
+
+SETTLE = 12
+COUNTED = 24
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Cost:
+    cpu_s: float
+    accepted: int
+    rejected: int
+    iterations: int
+    decision_errors: int
+    dwa_errors: int
+    codes: list
+    code_mean: float
+    gap_12_ns: float
+    gap_21_ns: float
+    commit: str
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def build_deck(corner, dc_input):
+    """The modulator deck at one corner, shortened, with the clock phases written too."""
+    body = ngspice.deck_body(DECK, {"dc_input": repr(dc_input), "settle": str(SETTLE), "counted": str(COUNTED)})
+
+    # The phases are written before linearize, so at every accepted point.
+    saves = f"save {' '.join(CLOCK_NODES)}"
+    body, opened = re.subn(r"(?m)^\.control\n", lambda _: f".control\n{saves}\n", body)
+    written = f"wrdata {CLOCKS} {' '.join(CLOCK_NODES)}\nlinearize "
+    body, placed = re.subn(r"(?m)^linearize ", lambda _: written, body)
+    if (opened, placed) != (1, 1) or "set xtrtol=3" not in body or "wrdata analog.txt" not in body:
+        raise RunError("the deck's control section no longer has the expected xtrtol, wrdata and linearize lines")
+
+    header = flash_offset.model_lines(corner) + flash_offset.corner_params(corner)
+    return "\n".join(["run_cost: whole modulator, short run", *header, body, ".end", ""])
+
+
+def load_deck(corner):
+    """The short deck with its control section cut to quit, which costs the kit's parsing alone."""
+    deck = build_deck(corner, 0.0)
+    deck, cut = re.subn(r"(?ms)^\.control\n.*?^\.endc\n", ".control\nquit\n.endc\n", deck)
+    deck, measures = re.subn(r"(?m)^\.meas .*\n", "", deck)
+    if cut != 1 or not measures:
+        raise RunError("the deck's control section or measures were not found")
+    return deck
+
+
+def counters(log):
+    """Accepted points, rejected points and Newton iterations that a run printed."""
+    found = {}
+    for name, pattern in (("accepted", r"^time_points = ([\d.e+]+)\s*$"),
+                          ("rejected", r"^Rejected timepoints = (\d+)\s*$"),
+                          ("iterations", r"^Transient iterations = (\d+)\s*$")):
+        matches = re.findall(pattern, log, re.M)
+        if len(matches) != 1:
+            raise RunError(f"the log holds {len(matches)} lines of {name} where one was expected")
+        found[name] = int(float(matches[0]))
+    return found
+
+
+def revision():
+    """Short hash of HEAD, marked when the circuits or the deck differ from it."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        return "unknown"
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "circuits", "benches", "macrosigma"],
+                             cwd=ROOT).returncode
+    return done.stdout.strip() + ("+" if changed else "")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def jumps(codes, size=3):
+    """(position, before, after) of every step of size codes or more."""
+    return [(index, codes[index - 1], codes[index]) for index in range(1, len(codes))
+            if codes[index] is not None and codes[index - 1] is not None
+            and abs(codes[index] - codes[index - 1]) >= size]
+
+
+def first_difference(codes, reference):
+    """First position at which two code sequences differ, None if they agree."""
+    if len(codes) != len(reference):
+        raise RunError(f"code sequences of {len(codes)} and {len(reference)} periods cannot be compared")
+    return next((index for index, (code, other) in enumerate(zip(codes, reference)) if code != other), None)
+
+
+def histogram(time, period, start, width):
+    """Accepted points in each bin of width along the period, summed from start on.
+
+    Returns the bin starts within the period, the point counts and the
+    smallest step that ended in each bin.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise RunError("the time points do not increase")
+    if not 0 < width <= period:
+        raise RunError(f"bin width {width} does not fit the period {period}")
+    bins = int(round(period / width))
+    if abs(bins * width - period) > 1e-6 * period:
+        raise RunError(f"bin width {width} does not divide the period {period}")
+    steps = np.diff(time)
+    ends = time[1:]
+    kept = ends > start
+    if not np.any(kept):
+        raise RunError("no time point lies after the start")
+    slots = np.minimum(((ends[kept] % period) / width).astype(int), bins - 1)
+    counts = np.bincount(slots, minlength=bins)
+    smallest = np.full(bins, np.inf)
+    np.minimum.at(smallest, slots, steps[kept])
+    return np.arange(bins) * width, counts, smallest
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    link = folder / "dwa_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(IMAGE)
+
+
+def run_point(corner, dc_input, label, commit, reuse=False):
+    folder = WORK / label / f"{corner}_{dc_input:+.1f}"
+    log_file = folder / "run_cost.log"
+    done = folder / "run.txt"
+    if not (reuse and done.is_file() and log_file.is_file()):
+        prepare(folder)
+        done.unlink(missing_ok=True)
+        _, cpu = ngspice.run(build_deck(corner, dc_input), folder, "run_cost")
+        done.write_text(f"{cpu:.1f}\n{commit}\n")
+    cpu, made = done.read_text().split("\n")[:2]
+    log = log_file.read_text(errors="replace")
+    found = counters(log)
+
+    vdd = flash_offset.corner_values(corner)[2]
+    period = ngspice.deck_parameter(DECK, "period")
+    analog = waveforms.read_wrdata(folder / "analog.txt")
+    digital = waveforms.read_wrdata(folder / "digital.txt")
+    run = periods.measure(analog, digital, vdd, period, SETTLE, COUNTED)
+    if None in run.codes:
+        mean = float("nan")
+    else:
+        mean = sum(run.codes) / len(run.codes)
+    return Cost(float(cpu), found["accepted"], found["rejected"], found["iterations"], len(run.wrong),
+                run.dwa.errors, run.codes, mean, run.gap_12 * 1e9, run.gap_21 * 1e9, made)
+
+
+def attempt(corner, dc_input, label, commit, reuse):
+    try:
+        return run_point(corner, dc_input, label, commit, reuse)
+    except (RunError, flash_offset.RunError, ngspice.SimulationError, waveforms.WaveformError, OSError) as error:
+        return error
+
+
+def row(corner, dc_input, cost):
+    point = [corner, f"{dc_input:+.1f}"]
+    if isinstance(cost, Exception):
+        return point + ["failed"] + [""] * 8
+    codes = " ".join("x" if code is None else str(code) for code in cost.codes)
+    return point + [f"{cost.cpu_s:.1f}", str(cost.accepted), str(cost.rejected),
+                    str(cost.iterations), str(cost.decision_errors), str(cost.dwa_errors),
+                    f"{cost.gap_12_ns:.2f}", f"{cost.gap_21_ns:.2f}", f"{cost.code_mean:.4f}", codes]
+
+
+def show_histogram(folder, width):
+    analog = waveforms.read_wrdata(Path(folder) / "analog.txt")
+    period = ngspice.deck_parameter(DECK, "period")
+    starts, counts, smallest = histogram(analog["time"], period, SETTLE * period, width * 1e-9)
+    print(f"{'bin (ns)':>9} {'points':>7} {'a period':>9} {'min step (ps)':>14}")
+    for start, count, step in zip(starts, counts, smallest):
+        shown = f"{step * 1e12:.1f}" if np.isfinite(step) else ""
+        print(f"{start * 1e9:9.1f} {count:7d} {count / COUNTED:9.1f} {shown:>14}")
+    print(f"{'total':>9} {counts.sum():7d} {counts.sum() / COUNTED:9.1f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["histogram"]:
+        parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+        parser.add_argument("mode")
+        parser.add_argument("folder", type=Path)
+        parser.add_argument("--bin", type=float, default=0.5, help="bin width in ns")
+        options = parser.parse_args(argv)
+        show_histogram(options.folder, options.bin)
+        return 0
+    if argv[:1] == ["load"]:
+        parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+        parser.add_argument("mode")
+        parser.add_argument("--corners", default="tt")
+        options = parser.parse_args(argv)
+        for corner in options.corners.split(","):
+            folder = WORK / "load" / corner
+            prepare(folder)
+            _, cpu = ngspice.run(load_deck(corner), folder, "load")
+            print(f"{corner}: {cpu:.1f} CPU-s to load the kit and the circuit")
+        return 0
+
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corners", default="tt")
+    parser.add_argument("--inputs", default="0.5")
+    parser.add_argument("--label", default="present")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="measure the files of earlier runs again")
+    options = parser.parse_args(argv)
+
+    corners = options.corners.split(",")
+    for corner in corners:
+        flash_offset.corner_values(corner)
+    if not IMAGE.is_file():
+        raise RunError(f"{IMAGE.relative_to(ROOT)} is missing: run make rtl first")
+    if not 1 <= options.jobs <= 3:
+        raise RunError("at most three runs may share the machine")
+    points = [(corner, float(value)) for corner in corners for value in options.inputs.split(",")]
+    commit = revision()
+
+    # Worker processes rather than threads, because the CPU time of a run is
+    # read from its process's children.
+    with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+        found = pool.map(attempt, *zip(*points), repeat(options.label), repeat(commit), repeat(options.reuse))
+        outcomes = dict(zip(points, found))
+
+    header = ["Corner", "Input", "cpu_s", "accepted", "rejected", "iterations", "decisions", "dwa",
+              "gap_12", "gap_21", "code_mean", "codes"]
+    print(flash_offset.table(header, [row(corner, dc_input, cost) for (corner, dc_input), cost in outcomes.items()]))
+    for (corner, dc_input), cost in outcomes.items():
+        if isinstance(cost, Exception):
+            print(f"{corner} {dc_input:+.1f}: failed: {cost}", file=sys.stderr)
+        else:
+            steps = jumps(cost.codes)
+            print(f"{corner} {dc_input:+.1f}: commit {cost.commit}, "
+                  f"{len(steps)} steps of three codes or more" + (f" {steps}" if steps else ""))
+    return 1 if any(isinstance(cost, Exception) for cost in outcomes.values()) else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, flash_offset.RunError) as error:
+        print(f"run_cost: {error}", file=sys.stderr)
+        sys.exit(1)
