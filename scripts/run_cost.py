@@ -50,7 +50,7 @@ class Cost:
     accepted: int
     rejected: int
     iterations: int
-    decision_errors: int
+    decision_errors: list
     dwa_errors: int
     codes: list
     code_mean: float
@@ -190,7 +190,8 @@ def run_point(corner, dc_input, label, commit, reuse=False):
         mean = float("nan")
     else:
         mean = sum(run.codes) / len(run.codes)
-    return Cost(float(cpu), found["accepted"], found["rejected"], found["iterations"], len(run.wrong),
+    return Cost(float(cpu), found["accepted"], found["rejected"], found["iterations"],
+                [run.decided[position] for position in run.wrong],
                 run.dwa.errors, run.codes, mean, run.gap_12 * 1e9, run.gap_21 * 1e9, made)
 
 
@@ -207,7 +208,7 @@ def row(corner, dc_input, cost):
         return point + ["failed"] + [""] * 8
     codes = " ".join("x" if code is None else str(code) for code in cost.codes)
     return point + [f"{cost.cpu_s:.1f}", str(cost.accepted), str(cost.rejected),
-                    str(cost.iterations), str(cost.decision_errors), str(cost.dwa_errors),
+                    str(cost.iterations), str(len(cost.decision_errors)), str(cost.dwa_errors),
                     f"{cost.gap_12_ns:.2f}", f"{cost.gap_21_ns:.2f}", f"{cost.code_mean:.4f}", codes]
 
 
@@ -277,7 +278,8 @@ def main(argv=None):
         else:
             steps = jumps(cost.codes)
             print(f"{corner} {dc_input:+.1f}: commit {cost.commit}, "
-                  f"{len(steps)} steps of three codes or more" + (f" {steps}" if steps else ""))
+                  f"{len(steps)} steps of three codes or more" + (f" {steps}" if steps else "")
+                  + (f", decision errors in periods {cost.decision_errors}" if cost.decision_errors else ""))
     return 1 if any(isinstance(cost, Exception) for cost in outcomes.values()) else 0
 
 
