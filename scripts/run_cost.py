@@ -4,7 +4,7 @@
 # ============================================================================
 """Runs the whole modulator deck for 36 periods and prints what each run cost.
 
-    run_cost.py [--corners tt] [--inputs 0.5] [--label NAME] [--jobs 3] [--reuse]
+    run_cost.py [--corners tt] [--inputs 0.5] [--label NAME] [--clockgen FILE] [--jobs 3] [--reuse]
     run_cost.py histogram FOLDER [--bin 0.5]
     run_cost.py load [--corners tt]
 
@@ -63,8 +63,12 @@ class Cost:
 # Deck
 # ----------------------------------------------------------------------------
 
-def build_deck(corner, dc_input):
-    """The modulator deck at one corner, shortened, with the clock phases written too."""
+def build_deck(corner, dc_input, clockgen=None):
+    """The modulator deck at one corner, shortened, with the clock phases written too.
+
+    A clockgen file is included ahead of the deck, so that its subcircuit
+    wins over the one that circuits/modulator.sp includes.
+    """
     body = ngspice.deck_body(DECK, {"dc_input": repr(dc_input), "settle": str(SETTLE), "counted": str(COUNTED)})
 
     # The phases are written before linearize, so at every accepted point.
@@ -76,6 +80,11 @@ def build_deck(corner, dc_input):
         raise RunError("the deck's control section no longer has the expected xtrtol, wrdata and linearize lines")
 
     header = flash_offset.model_lines(corner) + flash_offset.corner_params(corner)
+    if clockgen is not None:
+        clockgen = Path(clockgen).resolve()
+        if not re.search(r"(?im)^\.subckt\s+clockgen\s", clockgen.read_text()):
+            raise RunError(f"{clockgen} defines no subcircuit clockgen")
+        header.append(f".include {clockgen}")
     return "\n".join(["run_cost: whole modulator, short run", *header, body, ".end", ""])
 
 
@@ -168,14 +177,14 @@ def prepare(folder):
     link.symlink_to(IMAGE)
 
 
-def run_point(corner, dc_input, label, commit, reuse=False):
+def run_point(corner, dc_input, label, commit, reuse=False, clockgen=None):
     folder = WORK / label / f"{corner}_{dc_input:+.1f}"
     log_file = folder / "run_cost.log"
     done = folder / "run.txt"
     if not (reuse and done.is_file() and log_file.is_file()):
         prepare(folder)
         done.unlink(missing_ok=True)
-        _, cpu = ngspice.run(build_deck(corner, dc_input), folder, "run_cost")
+        _, cpu = ngspice.run(build_deck(corner, dc_input, clockgen), folder, "run_cost")
         done.write_text(f"{cpu:.1f}\n{commit}\n")
     cpu, made = done.read_text().split("\n")[:2]
     log = log_file.read_text(errors="replace")
@@ -195,9 +204,9 @@ def run_point(corner, dc_input, label, commit, reuse=False):
                 run.dwa.errors, run.codes, mean, run.gap_12 * 1e9, run.gap_21 * 1e9, made)
 
 
-def attempt(corner, dc_input, label, commit, reuse):
+def attempt(corner, dc_input, label, commit, reuse, clockgen):
     try:
-        return run_point(corner, dc_input, label, commit, reuse)
+        return run_point(corner, dc_input, label, commit, reuse, clockgen)
     except (RunError, flash_offset.RunError, ngspice.SimulationError, waveforms.WaveformError, OSError) as error:
         return error
 
@@ -251,6 +260,7 @@ def main(argv=None):
     parser.add_argument("--label", default="present")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--reuse", action="store_true", help="measure the files of earlier runs again")
+    parser.add_argument("--clockgen", type=Path, help="a clock generator netlist to run in place of the circuit's")
     options = parser.parse_args(argv)
 
     corners = options.corners.split(",")
@@ -262,11 +272,14 @@ def main(argv=None):
         raise RunError("at most three runs may share the machine")
     points = [(corner, float(value)) for corner in corners for value in options.inputs.split(",")]
     commit = revision()
+    if options.clockgen is not None:
+        commit += f" with {options.clockgen.name}"
 
     # Worker processes rather than threads, because the CPU time of a run is
     # read from its process's children.
     with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-        found = pool.map(attempt, *zip(*points), repeat(options.label), repeat(commit), repeat(options.reuse))
+        found = pool.map(attempt, *zip(*points), repeat(options.label), repeat(commit), repeat(options.reuse),
+                         repeat(options.clockgen))
         outcomes = dict(zip(points, found))
 
     header = ["Corner", "Input", "cpu_s", "accepted", "rejected", "iterations", "decisions", "dwa",

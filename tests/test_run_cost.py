@@ -134,3 +134,19 @@ def test_histogram_rejects_bad_input():
         run_cost.histogram([0.0, 1.0, 2.0], 10.0, 0.0, 3.0)
     with pytest.raises(run_cost.RunError, match="after the start"):
         run_cost.histogram([0.0, 1.0, 2.0], 10.0, 5.0, 1.0)
+
+
+def test_a_clock_generator_file_comes_ahead_of_the_circuit(models, tmp_path):
+    variant = tmp_path / "lean.sp"
+    variant.write_text(".subckt clockgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB STROBE LCLK\n.ends clockgen\n")
+    deck = run_cost.build_deck("tt", 0.5, variant).split("\n")
+    own = deck.index(f".include {variant}")
+    circuit = next(index for index, line in enumerate(deck) if line.endswith("circuits/modulator.sp"))
+    assert own < circuit
+
+
+def test_a_file_without_the_clock_generator_fails(models, tmp_path):
+    variant = tmp_path / "empty.sp"
+    variant.write_text("* nothing\n")
+    with pytest.raises(run_cost.RunError, match="no subcircuit clockgen"):
+        run_cost.build_deck("tt", 0.5, variant)
