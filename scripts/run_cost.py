@@ -5,6 +5,7 @@
 """Runs the whole modulator deck for 36 periods and prints what each run cost.
 
     run_cost.py [--corners tt] [--inputs 0.5] [--label NAME] [--clockgen FILE] [--jobs 3] [--reuse]
+    run_cost.py steps [--corners tt] [--inputs 0.5] [--label NAME] [--clockgen FILE]
     run_cost.py histogram FOLDER [--bin 0.5]
     run_cost.py load [--corners tt]
 
@@ -12,6 +13,9 @@ Models come from $PDK_ROOT. Runs go to build/run-cost/LABEL/CORNER_INPUT/.
 """
 
 import argparse
+import ctypes
+import ctypes.util
+import os
 import re
 import subprocess
 import sys
@@ -33,6 +37,8 @@ DECK = ROOT / "benches" / "modulator_dc.sp"
 WORK = ROOT / "build" / "run-cost"
 IMAGE = ROOT / "build" / "rtl" / "dwa_cosim.vvp"
 CLOCKS = "clock.txt"
+ITERATIONS = "iterations.txt"
+REJECTED = "rejected.txt"
 CLOCK_NODES = ["CLK", "xdut.P1", "xdut.P1E", "xdut.P2", "xdut.P2E", "xdut.STROBE", "xdut.LCLK"]
 
 SETTLE = 12
@@ -165,6 +171,91 @@ def histogram(time, period, start, width):
     return np.arange(bins) * width, counts, smallest
 
 
+def per_bin(times, period, start, width):
+    """How many of the times after start fall in each bin of width along the period."""
+    times = np.asarray(times, dtype=float)
+    bins = int(round(period / width))
+    kept = times[times > start]
+    return np.bincount(np.minimum(((kept % period) / width).astype(int), bins - 1), minlength=bins)
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+# ngspice's shared library calls the host for the value of an external
+# source in every Newton iteration, and for its time-step control at every
+# step that it rejects, so a run through it can say where both go. ngspice
+# runs one circuit per process, so each point of this mode gets its own.
+
+def steps_deck(corner, dc_input, clockgen=None):
+    deck = build_deck(corner, dc_input, clockgen)
+    deck, placed = re.subn(r"(?m)^xdut ", "vcount count 0 dc 0 external\nxdut ", deck)
+    if placed != 1:
+        raise RunError("the deck's modulator instance was not found")
+    return deck
+
+
+def record_steps(folder):
+    """Runs folder/steps.sp through libngspice; returns the iteration and rejected-step times."""
+    library = ctypes.util.find_library("ngspice")
+    if library is None:
+        raise RunError("libngspice is not installed")
+    spice = ctypes.CDLL(library)
+    text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    source = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double, ctypes.c_char_p,
+                              ctypes.c_int, ctypes.c_void_p)
+    step = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                            ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+    iterations, rejected, lines = [], [], []
+
+    def printed(line, ident, user):
+        lines.append(line.decode(errors="replace"))
+        return 0
+
+    def ignored(*arguments):
+        return 0
+
+    def external(value, time, name, ident, user):
+        value[0] = 0.0
+        iterations.append(time)
+        return 0
+
+    # A rejected step comes back with the time of the last accepted point.
+    def stepped(time, delta, old, redo, ident, where, user):
+        if redo:
+            rejected.append(time + old)
+        return 0
+
+    callbacks = [text(printed), text(ignored), leave(ignored), running(ignored), source(external), step(stepped)]
+    here = os.getcwd()
+    os.chdir(folder)
+    try:
+        spice.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, callbacks[3], None)
+        spice.ngSpice_Init_Sync(callbacks[4], None, callbacks[5], None, None)
+        spice.ngSpice_Command(b"source steps.sp")
+    finally:
+        os.chdir(here)
+    log = "\n".join(lines) + "\n"
+    (folder / "steps.log").write_text(log)
+
+    # The library's step control cuts the last step to below zero once the
+    # run has reached its stop time, and then reports a step too small
+    # there. That end, and only that end, is not an error of the run.
+    plain = re.sub(r"(?m)^std(?:out|err) ", "", log)
+    stop = (SETTLE + COUNTED) * ngspice.deck_parameter(DECK, "period")
+    ending = re.search(r"(?m)^.*Timestep too small; time = (\S+),.*\n(?:.*simulation\(s\) aborted\n)?", plain)
+    if ending and abs(float(ending[1]) - stop) <= 1e-9 * stop:
+        plain = plain.replace(ending[0], "")
+    if fatal := ngspice.FATAL.search(ngspice.REVERSAL.sub("", plain)):
+        raise RunError(f"ngspice: {fatal.group(0).strip()}; see {folder / 'steps.log'}")
+    found = counters(plain)
+    if found["rejected"] != len(rejected):
+        raise RunError(f"{len(rejected)} rejected steps were seen where the run counted {found['rejected']}")
+    return np.array(iterations), np.array(rejected)
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -222,14 +313,25 @@ def row(corner, dc_input, cost):
 
 
 def show_histogram(folder, width):
-    analog = waveforms.read_wrdata(Path(folder) / "analog.txt")
+    """Accepted points a period in each bin, with rejected steps and iterations where a steps run left them."""
+    folder = Path(folder)
+    analog = waveforms.read_wrdata(folder / "analog.txt")
     period = ngspice.deck_parameter(DECK, "period")
-    starts, counts, smallest = histogram(analog["time"], period, SETTLE * period, width * 1e-9)
-    print(f"{'bin (ns)':>9} {'points':>7} {'a period':>9} {'min step (ps)':>14}")
-    for start, count, step in zip(starts, counts, smallest):
-        shown = f"{step * 1e12:.1f}" if np.isfinite(step) else ""
-        print(f"{start * 1e9:9.1f} {count:7d} {count / COUNTED:9.1f} {shown:>14}")
-    print(f"{'total':>9} {counts.sum():7d} {counts.sum() / COUNTED:9.1f}")
+    start = SETTLE * period
+    starts, counts, smallest = histogram(analog["time"], period, start, width * 1e-9)
+    columns = [("points", counts)]
+    for name, file in (("rejected", REJECTED), ("iterations", ITERATIONS)):
+        if (folder / "steps" / file).is_file():
+            times = np.loadtxt(folder / "steps" / file, ndmin=1)
+            columns.append((name, per_bin(times, period, start, width * 1e-9)))
+    print(f"{'bin (ns)':>9}" + "".join(f"{name:>11}" for name, _ in columns) + f"{'min step (ps)':>15}")
+    for index, begin in enumerate(starts):
+        if not any(values[index] for _, values in columns):
+            continue
+        shown = f"{smallest[index] * 1e12:.1f}" if np.isfinite(smallest[index]) else ""
+        print(f"{begin * 1e9:9.1f}" + "".join(f"{values[index] / COUNTED:11.1f}" for _, values in columns)
+              + f"{shown:>15}")
+    print(f"{'a period':>9}" + "".join(f"{values.sum() / COUNTED:11.1f}" for _, values in columns))
 
 
 def main(argv=None):
@@ -241,6 +343,27 @@ def main(argv=None):
         parser.add_argument("--bin", type=float, default=0.5, help="bin width in ns")
         options = parser.parse_args(argv)
         show_histogram(options.folder, options.bin)
+        return 0
+    if argv[:1] == ["steps"]:
+        parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+        parser.add_argument("mode")
+        parser.add_argument("--corners", default="tt")
+        parser.add_argument("--inputs", default="0.5")
+        parser.add_argument("--label", default="present")
+        parser.add_argument("--clockgen", type=Path)
+        options = parser.parse_args(argv)
+        points = [(corner, float(value)) for corner in options.corners.split(",") for value in options.inputs.split(",")]
+        if len(points) != 1:
+            raise RunError("a steps run takes one corner and one input")
+        corner, dc_input = points[0]
+        folder = WORK / options.label / f"{corner}_{dc_input:+.1f}" / "steps"
+        prepare(folder)
+        (folder / "steps.sp").write_text(steps_deck(corner, dc_input, options.clockgen))
+        iterations, rejected = record_steps(folder)
+        np.savetxt(folder / ITERATIONS, iterations, fmt="%.6e")
+        np.savetxt(folder / REJECTED, rejected, fmt="%.9e")
+        print(f"{corner} {dc_input:+.1f}: {len(iterations)} iterations and {len(rejected)} rejected steps "
+              f"written to {folder.relative_to(ROOT)}")
         return 0
     if argv[:1] == ["load"]:
         parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)

@@ -150,3 +150,17 @@ def test_a_file_without_the_clock_generator_fails(models, tmp_path):
     variant.write_text("* nothing\n")
     with pytest.raises(run_cost.RunError, match="no subcircuit clockgen"):
         run_cost.build_deck("tt", 0.5, variant)
+
+
+def test_steps_deck_adds_one_external_source_ahead_of_the_modulator(models):
+    deck = run_cost.steps_deck("tt", 0.5).split("\n")
+    sources = [index for index, line in enumerate(deck) if line.endswith("external")]
+    assert len(sources) == 1
+    assert deck[sources[0] + 1].startswith("xdut ")
+
+
+def test_per_bin_counts_only_after_the_start():
+    period = 10.0
+    times = [1.5, 11.5, 12.5, 19.9, 21.5, 29.99]
+    counts = run_cost.per_bin(times, period, period, 1.0)
+    assert list(counts) == [0, 2, 1, 0, 0, 0, 0, 0, 0, 2]
