@@ -46,3 +46,24 @@ modulator-setup: rtl
 	-MODULATOR_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(SETUP_CORNERS) --at dc_input=$(SETUP_INPUTS) --at vin_cm=0.9 \
 	    --samples 0 -j 2 --out build/setup-reference
 	$(PYTHON) scripts/setup_compare.py build/setup-deck build/setup-reference
+
+# ----------------------------------------------------------------------------
+# Run cost
+# ----------------------------------------------------------------------------
+# Short runs of 36 periods (12 settling, 24 counted) as plain ngspice, three
+# at a time, each under build/run-cost/COST_LABEL/. The table gives the CPU
+# time, the solver's counts and the checks of every run. A run of
+# scripts/run_cost.py steps, one point at a time, adds the rejected steps and
+# Newton iterations to scripts/run_cost.py histogram.
+
+COST_CORNERS ?= tt
+COST_INPUTS  ?= 0.5
+COST_LABEL   ?= present
+
+.PHONY: run-cost run-cost-test
+
+run-cost: rtl
+	$(PYTHON) scripts/run_cost.py --corners $(COST_CORNERS) --inputs $(COST_INPUTS) --label $(COST_LABEL) --jobs 3
+
+run-cost-test:
+	$(PYTHON) -m pytest -q tests/test_run_cost.py tests/test_periods.py
