@@ -81,7 +81,7 @@ xdut VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE0 CODE1 CODE2 modulator
 save CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn) @r.xdut.xflash.xlad.xr1.rbody[i]
-save xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2
+save xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2 xdut.P1E xdut.P2E
 set xtrtol=3
 tran 0.5n $&tstop 0 5n
 let time_points = length(time)
@@ -89,7 +89,7 @@ print time_points
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata analog.txt xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2
+wrdata analog.txt xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2 xdut.P1E xdut.P2E xdut.LCLK
 linearize CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 wrdata digital.txt CODE0 CODE1 CODE2 xdut.SEL0 xdut.SEL1 xdut.SEL2 xdut.SEL3 xdut.SEL4 xdut.SEL5 xdut.SEL6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 quit

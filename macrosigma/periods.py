@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import dcmean, waveforms
 
 SAMPLE_AT = 55e-9  # late in P2, when SEL drives the DAC
@@ -85,3 +87,61 @@ def measure(analog, digital, vdd, period, settle, counted):
 
     codes = [None if None in word else sum(bit << index for index, bit in enumerate(word)) for word in code[settle:]]
     return Periods(thermo, sel, code, release[0], dwa, decided, sums, counts, wrong, gap_12, gap_21, codes, ranges)
+
+
+# ----------------------------------------------------------------------------
+# Phase timing
+# ----------------------------------------------------------------------------
+# Figures of the phase edges in the circuit, each (name, later edge, earlier
+# edge), both read in the same period from its start. P2 falls early in the
+# period that follows its rise.
+
+PHASES = ("xdut.p1", "xdut.p1e", "xdut.p2", "xdut.p2e", "xdut.strobe", "xdut.lclk")
+TIMING = (
+    ("p1_rise_ns", ("xdut.p1", "rise"), None),
+    ("p1e_rise_to_p1_ns", ("xdut.p1", "rise"), ("xdut.p1e", "rise")),
+    ("lclk_rise_to_p1_ns", ("xdut.p1", "rise"), ("xdut.lclk", "rise")),
+    ("strobe_lead_ns", ("xdut.p1", "fall"), ("xdut.strobe", "rise")),
+    ("early_advance_1_ns", ("xdut.p1", "fall"), ("xdut.p1e", "fall")),
+    ("nonoverlap_12_ns", ("xdut.p2", "rise"), ("xdut.p1", "fall")),
+    ("strobe_into_p2_ns", ("xdut.strobe", "fall"), ("xdut.p2", "rise")),
+    ("early_advance_2_ns", ("xdut.p2", "fall"), ("xdut.p2e", "fall")),
+    ("nonoverlap_21_ns", ("xdut.p1", "rise"), ("xdut.p2", "fall")),
+)
+
+
+def phase_timing(analog, vdd, period, start):
+    """(least, greatest) of each TIMING figure in ns over the periods after start.
+
+    Every period must hold exactly one crossing of VDD/2 each way by every
+    phase, or the figures cannot be read and the call fails. strobe_idle_mv
+    is the highest STROBE level from 0.5 ns after each fall until 0.5 ns
+    before the next rise.
+    """
+    time = analog["time"]
+    count = int(round((time[-1] - start) / period))
+    if count < 1:
+        raise waveforms.WaveformError("no whole period after the start")
+    edges = {}
+    for name in PHASES:
+        for direction, find in (("rise", waveforms.rising_edges), ("fall", waveforms.falling_edges)):
+            found = np.array([edge for edge in find(time, analog[name], vdd / 2) if edge > start])
+            if list((found - start) // period) != list(range(count)):
+                raise waveforms.WaveformError(f"{name} does not {direction} once in every period")
+            edges[(name, direction)] = found
+    figures = {}
+    for figure, later, earlier in TIMING:
+        base = edges[earlier] if earlier else start + period * np.arange(count)
+        values = (edges[later] - base) * 1e9
+        figures[figure] = (float(values.min()), float(values.max()))
+
+    # STROBE between its pulses
+    idle = []
+    for fall, rise in zip(edges[("xdut.strobe", "fall")], edges[("xdut.strobe", "rise")][1:]):
+        inside = (time > fall + 0.5e-9) & (time < rise - 0.5e-9)
+        if np.any(inside):
+            idle.append(float(np.max(analog["xdut.strobe"][inside])))
+    if not idle:
+        raise waveforms.WaveformError("STROBE has no gap between two pulses")
+    figures["strobe_idle_mv"] = (min(idle) * 1e3, max(idle) * 1e3)
+    return figures

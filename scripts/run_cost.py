@@ -7,6 +7,7 @@
     run_cost.py [--corners tt] [--inputs 0.5] [--label NAME] [--clockgen FILE] [--jobs 3] [--reuse]
     run_cost.py steps [--corners tt] [--inputs 0.5] [--label NAME] [--clockgen FILE]
     run_cost.py histogram FOLDER [--bin 0.5]
+    run_cost.py timing FOLDER --vdd 1.8 [--settle 12]
     run_cost.py load [--corners tt]
 
 Models come from $PDK_ROOT. Runs go to build/run-cost/LABEL/CORNER_INPUT/.
@@ -36,10 +37,8 @@ from macrosigma import dcmean, ngspice, periods, waveforms  # noqa: E402
 DECK = ROOT / "benches" / "modulator_dc.sp"
 WORK = ROOT / "build" / "run-cost"
 IMAGE = ROOT / "build" / "rtl" / "dwa_cosim.vvp"
-CLOCKS = "clock.txt"
 ITERATIONS = "iterations.txt"
 REJECTED = "rejected.txt"
-CLOCK_NODES = ["CLK", "xdut.P1", "xdut.P1E", "xdut.P2", "xdut.P2E", "xdut.STROBE", "xdut.LCLK"]
 
 SETTLE = 12
 COUNTED = 24
@@ -62,6 +61,7 @@ class Cost:
     code_mean: float
     gap_12_ns: float
     gap_21_ns: float
+    timing: dict
     commit: str
 
 
@@ -70,20 +70,15 @@ class Cost:
 # ----------------------------------------------------------------------------
 
 def build_deck(corner, dc_input, clockgen=None):
-    """The modulator deck at one corner, shortened, with the clock phases written too.
+    """The modulator deck at one corner, shortened.
 
     A clockgen file is included ahead of the deck, so that its subcircuit
     wins over the one that circuits/modulator.sp includes.
     """
     body = ngspice.deck_body(DECK, {"dc_input": repr(dc_input), "settle": str(SETTLE), "counted": str(COUNTED)})
-
-    # The phases are written before linearize, so at every accepted point.
-    saves = f"save {' '.join(CLOCK_NODES)}"
-    body, opened = re.subn(r"(?m)^\.control\n", lambda _: f".control\n{saves}\n", body)
-    written = f"wrdata {CLOCKS} {' '.join(CLOCK_NODES)}\nlinearize "
-    body, placed = re.subn(r"(?m)^linearize ", lambda _: written, body)
-    if (opened, placed) != (1, 1) or "set xtrtol=3" not in body or "wrdata analog.txt" not in body:
-        raise RunError("the deck's control section no longer has the expected xtrtol, wrdata and linearize lines")
+    written = re.search(r"(?m)^wrdata analog\.txt (.*)$", body)
+    if "set xtrtol=3" not in body or not written or not set(periods.PHASES) <= set(written[1].lower().split()):
+        raise RunError("the deck's control section no longer sets xtrtol=3 or writes the phases to analog.txt")
 
     header = flash_offset.model_lines(corner) + flash_offset.corner_params(corner)
     if clockgen is not None:
@@ -292,7 +287,8 @@ def run_point(corner, dc_input, label, commit, reuse=False, clockgen=None):
         mean = sum(run.codes) / len(run.codes)
     return Cost(float(cpu), found["accepted"], found["rejected"], found["iterations"],
                 [run.decided[position] for position in run.wrong],
-                run.dwa.errors, run.codes, mean, run.gap_12 * 1e9, run.gap_21 * 1e9, made)
+                run.dwa.errors, run.codes, mean, run.gap_12 * 1e9, run.gap_21 * 1e9,
+                periods.phase_timing(analog, vdd, period, SETTLE * period), made)
 
 
 def attempt(corner, dc_input, label, commit, reuse, clockgen):
@@ -334,6 +330,11 @@ def show_histogram(folder, width):
     print(f"{'a period':>9}" + "".join(f"{values.sum() / COUNTED:11.1f}" for _, values in columns))
 
 
+def show_timing(timing):
+    for name, (least, greatest) in timing.items():
+        print(f"    {name:<20} {least:8.3f} to {greatest:8.3f}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["histogram"]:
@@ -364,6 +365,17 @@ def main(argv=None):
         np.savetxt(folder / REJECTED, rejected, fmt="%.9e")
         print(f"{corner} {dc_input:+.1f}: {len(iterations)} iterations and {len(rejected)} rejected steps "
               f"written to {folder.relative_to(ROOT)}")
+        return 0
+    if argv[:1] == ["timing"]:
+        parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+        parser.add_argument("mode")
+        parser.add_argument("folder", type=Path)
+        parser.add_argument("--vdd", type=float, required=True)
+        parser.add_argument("--settle", type=int, default=SETTLE, help="periods left out at the start")
+        options = parser.parse_args(argv)
+        period = ngspice.deck_parameter(DECK, "period")
+        analog = waveforms.read_wrdata(options.folder / "analog.txt")
+        show_timing(periods.phase_timing(analog, options.vdd, period, options.settle * period))
         return 0
     if argv[:1] == ["load"]:
         parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -416,6 +428,7 @@ def main(argv=None):
             print(f"{corner} {dc_input:+.1f}: commit {cost.commit}, "
                   f"{len(steps)} steps of three codes or more" + (f" {steps}" if steps else "")
                   + (f", decision errors in periods {cost.decision_errors}" if cost.decision_errors else ""))
+            show_timing(cost.timing)
     return 1 if any(isinstance(cost, Exception) for cost in outcomes.values()) else 0
 
 

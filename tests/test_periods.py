@@ -105,3 +105,48 @@ def test_a_missing_column_fails():
     del digital["xdut.sel3"]
     with pytest.raises(KeyError):
         periods.measure(analog, digital, VDD, PERIOD, SETTLE, COUNTED)
+
+
+# ----------------------------------------------------------------------------
+# Phase timing
+# ----------------------------------------------------------------------------
+
+def phases(p1e_fall=33.6e-9, strobe_fall=36.0e-9, glitch=False):
+    time = np.arange(0, (SETTLE + COUNTED) * PERIOD + STEP / 2, STEP / 5)
+    starts = np.arange(SETTLE + COUNTED) * PERIOD
+    analog = {
+        "time": time,
+        "xdut.p1": pulse(time, starts + 2e-9, starts + 34e-9),
+        "xdut.p1e": pulse(time, starts + 1.8e-9, starts + p1e_fall),
+        "xdut.p2": pulse(time, starts + 35e-9, starts + PERIOD + 1.2e-9),
+        "xdut.p2e": pulse(time, starts + 34.8e-9, starts + PERIOD + 0.8e-9),
+        "xdut.strobe": pulse(time, starts + 32e-9, starts + strobe_fall),
+        "xdut.lclk": pulse(time, starts + 1.9e-9, starts + 33.9e-9),
+    }
+    if glitch:
+        analog["xdut.strobe"] += np.where(np.abs(time - 7 * PERIOD - 10e-9) < 0.2e-9, 0.3, 0.0)
+    return analog
+
+
+def test_phase_timing_reads_each_edge_against_its_partner():
+    found = periods.phase_timing(phases(), VDD, PERIOD, SETTLE * PERIOD)
+    expected = {"p1_rise_ns": 2.05, "p1e_rise_to_p1_ns": 0.2, "lclk_rise_to_p1_ns": 0.1, "strobe_lead_ns": 2.0,
+                "early_advance_1_ns": 0.4, "nonoverlap_12_ns": 1.0, "strobe_into_p2_ns": 1.0,
+                "early_advance_2_ns": 0.4, "nonoverlap_21_ns": 0.8}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx((value, value), abs=1e-3), name
+    assert found["strobe_idle_mv"][1] < 1
+
+
+def test_phase_timing_sees_a_late_early_phase_and_a_strobe_pulse():
+    found = periods.phase_timing(phases(p1e_fall=34.3e-9, glitch=True), VDD, PERIOD, SETTLE * PERIOD)
+    assert found["early_advance_1_ns"] == pytest.approx((-0.3, -0.3), abs=1e-3)
+    assert found["strobe_idle_mv"][1] == pytest.approx(300, abs=5)
+
+
+def test_phase_timing_fails_on_a_missing_edge():
+    analog = phases()
+    time = analog["time"]
+    analog["xdut.lclk"] = np.where((time > 6 * PERIOD) & (time < 7 * PERIOD), 0.0, analog["xdut.lclk"])
+    with pytest.raises(waveforms.WaveformError, match="xdut.lclk"):
+        periods.phase_timing(analog, VDD, PERIOD, SETTLE * PERIOD)

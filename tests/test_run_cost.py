@@ -12,6 +12,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import run_cost  # noqa: E402
 
+from macrosigma import periods  # noqa: E402
+
 
 @pytest.fixture
 def models(monkeypatch):
@@ -36,18 +38,21 @@ def test_deck_is_shortened_and_writes_the_phases_at_every_point(models):
     steps = control(deck).split("\n")
     assert "set xtrtol=3" in steps
     written = [line.split()[1] for line in steps if line.startswith("wrdata ")]
-    assert written == ["analog.txt", run_cost.CLOCKS, "digital.txt"]
-    assert steps.index(f"wrdata {run_cost.CLOCKS} {' '.join(run_cost.CLOCK_NODES)}") < \
-        next(index for index, line in enumerate(steps) if line.startswith("linearize "))
-    saved = " ".join(line[5:] for line in steps if line.startswith("save ")).split()
-    assert set(run_cost.CLOCK_NODES) <= set(saved)
+    assert written == ["analog.txt", "digital.txt"]
+    analog = next(line for line in steps if line.startswith("wrdata analog.txt")).lower().split()
+    assert set(periods.PHASES) <= set(analog)
     assert deck.rstrip().endswith(".end")
 
 
-def test_a_deck_without_linearize_fails(models, tmp_path, monkeypatch):
+@pytest.mark.parametrize("cut", ["xtrtol", "P1E"])
+def test_a_deck_without_its_set_up_or_phases_fails(models, tmp_path, monkeypatch, cut):
     deck = tmp_path / "modulator_dc.sp"
-    text = run_cost.DECK.read_text()
-    deck.write_text(re.sub(r"(?m)^linearize .*\n", "", text).replace("../circuits", str(run_cost.ROOT / "circuits")))
+    lines = run_cost.DECK.read_text().split("\n")
+    if cut == "xtrtol":
+        lines = [line for line in lines if line != "set xtrtol=3"]
+    else:
+        lines = [line.replace(" xdut.P1E", "") if line.startswith("wrdata analog.txt") else line for line in lines]
+    deck.write_text("\n".join(lines).replace("../circuits", str(run_cost.ROOT / "circuits")))
     monkeypatch.setattr(run_cost, "DECK", deck)
     with pytest.raises(run_cost.RunError, match="control section"):
         run_cost.build_deck("tt", 0.5)
