@@ -42,7 +42,8 @@ REJECTED = "rejected.txt"
 
 SETTLE = 12
 COUNTED = 24
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+# as signoff's own, whose ten digits keep the closest time points apart in wrdata
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 
 class RunError(Exception):
@@ -301,7 +302,7 @@ def attempt(corner, dc_input, label, commit, reuse, clockgen):
 def row(corner, dc_input, cost):
     point = [corner, f"{dc_input:+.1f}"]
     if isinstance(cost, Exception):
-        return point + ["failed"] + [""] * 8
+        return point + ["failed"] + [""] * 9
     codes = " ".join("x" if code is None else str(code) for code in cost.codes)
     return point + [f"{cost.cpu_s:.1f}", str(cost.accepted), str(cost.rejected),
                     str(cost.iterations), str(len(cost.decision_errors)), str(cost.dwa_errors),
