@@ -413,6 +413,15 @@ given.
     not overturn them. The delay went into two inverters ahead of each
     window instead, and the window devices stayed as they were.
 
+5.21 One delay stage of L = 1 um ended P1 too soon after the strobe.
+    The first clock generator with one delay stage in place of the four
+    long-channel inverters gave that stage a pull-up of W = 0.42 um and
+    L = 1 um. At the check bench the strobe then led the end of P1 by
+    1.27 ns at ff_hot and 1.55 ns at tt, where the row strobe_lead asks for
+    1.5 ns, so that one stage was about 0.6 ns faster than the four. A
+    pull-up of L = 1.7 um gives 1.90 ns at ff_hot and 1.64 ns at
+    ff_cold_rc_high, the closest crossed corner.
+
 6. Noise
 --------
 
