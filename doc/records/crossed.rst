@@ -93,6 +93,22 @@ strobe_into_p2_ns               1.12            0.87        0.64             1.0
 The strobe is closest to P1 falling at ff_cold_rc_high, 0.07 ns above its
 limit, where the latches are also fastest.
 
+The 58-device clock generator of commit c2a19ed (Clock generator record,
+Section 1) was run through the same configuration, ``signoff run
+signoff/crossed.toml -j 2``, which again ended in SIGNOFF PASS. Its
+clockgen_check figures are given below. The other benches' circuits did not
+change, and their figures are not repeated.
+
+==============================  ==============  ==========  ===============  =======  =======
+Figure                          ss_cold_rc_low  ff_hot_1v7  ff_cold_rc_high  sf_cold  fs_cold
+==============================  ==============  ==========  ===============  =======  =======
+nonoverlap_12_ns                1.83            1.43        1.06             1.62     1.50
+nonoverlap_21_ns                1.79            1.39        1.05             1.59     1.49
+strobe_lead_ns                  2.90            2.42        1.64             2.77     2.45
+strobe_into_p2_ns               1.29            1.01        0.73             1.26     1.06
+complement_skew_ps              57              39          43               71       29
+==============================  ==============  ==========  ===============  =======  =======
+
 The same run printed the figures below, which have no row. Loop gains and
 crossovers are given for P1 and P2.
 
