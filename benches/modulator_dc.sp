@@ -82,7 +82,7 @@ save CODE0 CODE1 CODE2
 save xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.UPB0 xdut.UPB1 xdut.UPB2 xdut.UPB3 xdut.UPB4 xdut.UPB5 xdut.UPB6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6 xdut.DNB0 xdut.DNB1 xdut.DNB2 xdut.DNB3 xdut.DNB4 xdut.DNB5 xdut.DNB6
 save xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 save VREFP VREFN i(vvdd) i(vvrefp) i(vvrefn) @r.xdut.xflash.xlad.xr1.rbody[i]
-save xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2
+save xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2 xdut.P1E xdut.P2E
 set xtrtol=3
 tran 0.5n $&tstop 0 5n
 let time_points = length(time)
@@ -90,7 +90,7 @@ print time_points
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata analog.txt xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2
+wrdata analog.txt xdut.STROBE xdut.SUMP xdut.SUMN xdut.P1 xdut.P2 xdut.P1E xdut.P2E xdut.LCLK xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6
 linearize CODE0 CODE1 CODE2 xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.UPB0 xdut.UPB1 xdut.UPB2 xdut.UPB3 xdut.UPB4 xdut.UPB5 xdut.UPB6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6 xdut.DNB0 xdut.DNB1 xdut.DNB2 xdut.DNB3 xdut.DNB4 xdut.DNB5 xdut.DNB6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 wrdata digital.txt CODE0 CODE1 CODE2 xdut.UP0 xdut.UP1 xdut.UP2 xdut.UP3 xdut.UP4 xdut.UP5 xdut.UP6 xdut.UPB0 xdut.UPB1 xdut.UPB2 xdut.UPB3 xdut.UPB4 xdut.UPB5 xdut.UPB6 xdut.DN0 xdut.DN1 xdut.DN2 xdut.DN3 xdut.DN4 xdut.DN5 xdut.DN6 xdut.DNB0 xdut.DNB1 xdut.DNB2 xdut.DNB3 xdut.DNB4 xdut.DNB5 xdut.DNB6 xdut.D0 xdut.D1 xdut.D2 xdut.D3 xdut.D4 xdut.D5 xdut.D6 xdut.LCLK RST_N
 quit
