@@ -9,11 +9,12 @@ samples at 16 MHz and resolves a 125 kHz band (OSR 64). Full scale is
 equipment, on a 1.7 V to 1.9 V supply from -40 C to 85 C, with no trim.
 
 The loop is the input-feedforward (low-distortion) topology with two delaying
-integrators. A passive capacitive adder forms Vin + 2 Vo1 + Vo2 in front of a
+integrators. A passive capacitive adder forms Vin + 4 Vo1 + 2 Vo2 from the
+scaled integrator outputs (Vin + 2 X1 + X2 of the unscaled loop) in front of a
 seven-latch flash, so NTF = (1 - z^-1)^2 and STF = 1, and the integrators
 carry only shaped quantization error. The seven DAC units of each side also
-sample the input, and data weighted averaging (DWA) logic in SystemVerilog
-rotates their selection.
+sample the input. Data weighted averaging (DWA) logic in SystemVerilog
+rotates their selection and drives their reference switches in P2.
 
 ## 1. Block diagram
 
@@ -27,7 +28,7 @@ rotates their selection.
              | dac 7 units |       |   +-------------+  Vo2  2 Ca      ^ VCM, VCMI      |
              +------^------+       +-->| integrator2 |------> adder   |                |
                     |                  +-------------+                                  |
-                    | SEL[0:6]              +------------------------+                   |
+                    | UP, UPB, DN, DNB      +------------------------+                   |
                     +-----------------------| dwa (RTL, d_cosim)     |<------------------+
                                             +-----------+------------+
                                                         | CODE[2:0]
@@ -42,13 +43,14 @@ The table lists them.
 | bias | circuits/bias.sp | constant-gm beta multiplier on res_high_po, self-contained start-up, cascode bias |
 | ota1, ota2 | circuits/ota1.sp, ota2.sp | pMOS-input (lvt) folded-cascode OTAs |
 | cmfb | circuits/cmfb.sp | switched-capacitor common-mode feedback |
-| dac | circuits/dac.sp | seven cap_mim_m3_1 units per side with lvt transmission gates |
+| dac | circuits/dac.sp | seven cap_mim_m3_1 units per side with lvt transmission gates, whose reference switches the DWA logic drives |
 | integrator1, integrator2 | circuits/integrator1.sp, integrator2.sp | the two integrators with their switches and reset |
 | adder | circuits/adder.sp | passive adder, units equal to the DAC unit |
 | latch, ladder, flash | circuits/latch.sp, ladder.sp, flash.sp | 3-bit flash quantizer |
 | clockgen | circuits/clockgen.sp | non-overlapping phases, early phases, strobe and logic clock |
-| dwa | rtl/dwa.sv | pointer register and rotation, co-simulated through d_cosim |
+| dwa | rtl/dwa.sv | pointer register and rotation, and the reference switch drive gated by P2, co-simulated through d_cosim |
 | modulator | circuits/modulator.sp | top level, with the d_cosim instance and its bridges |
+| model | macrosigma/model.py | period-by-period behavioural model, its parameters from block simulations in benches/model.py |
 
 ## 2. Results
 
@@ -137,8 +139,12 @@ are make targets: `make ron-sweep`, `make flash-mismatch`, `make
 flash-corners`, `make clockgen-check`, `make modulator-fs02`, `make
 dwa-trace` (every input edge that the logic receives, against the LCLK
 crossings), `make modulator-setup` (whole runs with the deck's set-up and
-with ngspice's own) and `make latch-record` (decision time, kickback and
-hold of the flash latches in short whole runs). Their results are in
+with ngspice's own), `make latch-record` (decision time, kickback and
+hold of the flash latches in short whole runs), `make run-cost` (short whole
+runs with their points, rejected steps and iterations), and `make
+model-corners`, `make model-levels`, `make model-flash` and `make model-sine`
+(the behavioural model at the corners and samples, against input level, with
+an ideal flash, and against a transistor-level sine). Their results are in
 doc/records/.
 
 ## 4. Layout of the repository
@@ -148,7 +154,7 @@ doc/records/.
 | circuits/ | SPICE subcircuits, one block a file |
 | rtl/ | DWA logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the scripts of the command benches |
-| macrosigma/ | measurement code of the benches (code mean, decisions, DWA check, logic edges, power, noise estimate) |
+| macrosigma/ | measurement code of the benches (code mean, decisions, DWA check, logic edges, power, noise estimate), the behavioural model, its SNDR measurement and its block simulations |
 | signoff/ | configuration, locked limits and the list of open items |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 | doc/ | design review, design notes and records of recorded runs |
