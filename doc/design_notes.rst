@@ -492,3 +492,32 @@ given.
     threshold_error_pct 32 % against 43 % at the default, at twice the CPU,
     so the whole runs keep the default and part of their threshold spread
     is numerical (Whole-circuit runs, Section 3.9).
+
+8. Behavioural model
+--------------------
+
+8.1 The model's DC sweep cost more than its block simulations.
+    The first model bench drew the flicker noise (a 2^21-point record, so
+    that the band reaches 10 Hz) for every one of its 132 DC runs and took
+    37 CPU s at tt. The noise of a seed is now drawn once and shared by the
+    DC runs and the four flash variants, and the model takes 2 s to 3 s.
+
+8.2 A step that settled linearly stopped the model bench.
+    At ss_cold in mismatch sample 1 the tail of integrator 1's full-scale
+    step extrapolated to 0.96 of the step, so no slew rate could be read
+    and the bench failed. Such a step now takes |step| / tau, the least slew
+    rate at which the model's law keeps it linear.
+
+8.3 Integrator 1's output common mode sat 56 mV below VCM in one sample.
+    In mismatch sample 10 at ss_cold the model bench's integrator transient
+    held the output common mode at 0.842 V against VCM at 0.898 V, steady
+    from the first period, beyond the 50 mV guard that the bench shares
+    with the loop benches, so the sample gives no parameters. The CMFB's
+    mismatch offset at ss_cold is the likely cause (the corner itself sits
+    35 mV low). Not mended yet, and it stands on the list of open items.
+
+8.4 The flash search missed two mismatch samples.
+    In ss_cold sample 17 the search used up its periods before the adder's
+    calibration, and in ss_hot sample 10 it never saw latch D0 on both
+    sides of its threshold, which the latches' memory of their last
+    decision can hide. Both samples give no parameters. Not mended yet.
