@@ -96,9 +96,14 @@ XMPX2   p1x    P1B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=
 * ----------------------------------------------------------------------------
 * Logic clock and strobe
 * ----------------------------------------------------------------------------
-* LCLK follows the early phase 1 node, so it switches with P1E.
-XMNLK   LCLK   e1n    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
-XMPLK   LCLK   e1n    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+* LCLK is the phase 1 window buffered on its own, so it rises just ahead of
+* P1E. Taken from the early node it crossed inside the burst of P1E and P1,
+* where the solver rejects most steps, and in a whole run at ss_cold the
+* logic then saw one LCLK edge twice.
+XMNLK1  lk     n1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPLK1  lk     n1     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
+XMNLK2  LCLK   lk     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
+XMPLK2  LCLK   lk     VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 
 * STROBE is high while the clock and the delayed P2 are both low, so it
 * rises with the CLK fall, while P1 still holds the adder on its inputs. It
@@ -116,6 +121,7 @@ XMPSTC  STROBE p2x    stm    VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1 ad=
 * ----------------------------------------------------------------------------
 * Wire estimate
 * ----------------------------------------------------------------------------
+CW14 lk   VSS 2f
 CW0  ckb  VSS 2f
 CW1  ck   VSS 2f
 CW2  n1   VSS 2f
