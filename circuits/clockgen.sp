@@ -121,7 +121,7 @@ XMPSTC  STROBE p2x    stm    VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1 ad=
 * ----------------------------------------------------------------------------
 * Wire estimate
 * ----------------------------------------------------------------------------
-CW14 lk   VSS 2f
+CW29 lk   VSS 2f
 CW0  ckb  VSS 2f
 CW1  ck   VSS 2f
 CW2  n1   VSS 2f
