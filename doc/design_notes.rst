@@ -422,6 +422,16 @@ given.
     pull-up of L = 1.7 um gives 1.90 ns at ff_hot and 1.64 ns at
     ff_cold_rc_high, the closest crossed corner.
 
+5.22 The logic saw one LCLK edge twice in a whole run at ss_cold.
+    With LCLK taken from the early phase 1 node (one inverter on the node
+    that also drives P1E), the whole run at ss_cold, 0 FS read 122 DWA
+    errors: from period 150 on, the logic's pointer led the check's by one
+    step of the code, and the analog LCLK held one clean rise every period.
+    The edge reached the logic twice through the co-simulation, where a
+    rejected analog step after an input event cannot be taken back. LCLK is
+    again the phase 1 window buffered by two inverters of its own, as in
+    every earlier whole run, none of which slipped.
+
 6. Noise
 --------
 
