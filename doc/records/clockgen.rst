@@ -33,8 +33,11 @@ and is kept for the port list and the check bench. Because each window waits
 for the other late phase to fall at its own load, the early phases can never
 overlap.
 
-LCLK is an inverter of the early phase 1 node, so it switches with P1E, just
-ahead of P1, and falls with the end of P1. STROBE is a NOR of the buffered
+LCLK is the phase 1 window buffered by two inverters of its own, so it rises
+just ahead of P1E and falls with the end of P1. Taken from the early node
+(the 58-device circuit of commit c2a19ed) it let the co-simulated logic see
+one LCLK edge twice in a whole run at ss_cold (design notes, 5.22), so the
+buffer came back, and the generator has 60 devices. STROBE is a NOR of the buffered
 CLK and the delayed copy of P2, and drives the flash's strobe buffer
 directly. It rises with the CLK fall, 1.9 ns to 3.2 ns before P1 falls, so
 the latches decide while the adder's bottom plates still hold the sum on the
