@@ -86,10 +86,9 @@ XMPD2B  P2B    l2t    VDD    VDD  sky130_fd_pr__pfet_01v8 W=20   L=0.15 nf=1 ad=
 * ----------------------------------------------------------------------------
 * Each window waits for the other phase through one slow inverter of its
 * complement, because the phase lines fall faster in the circuit than at the
-* check bench's load. The long pull-downs set the gaps. The pull-up of p2x
-* also sets how far into P2 the strobe falls.
-XMNX1   p2x    P2B    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1.2  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ P2 to P1 gap
-XMPX1   p2x    P2B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26  mult=1  $ strobe about 1 ns into P2
+* check bench's load. The long pull-downs set the gaps.
+XMNX1   p2x    P2B    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1.8  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ P2 to P1 gap
+XMPX1   p2x    P2B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26  mult=1
 XMNX2   p1x    P1B    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1  $ P1 to P2 gap
 XMPX2   p1x    P1B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 
@@ -100,18 +99,18 @@ XMPX2   p1x    P1B    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=
 XMNLK   LCLK   e1n    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  mult=1
 XMPLK   LCLK   e1n    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1
 
-* STROBE is high while the clock and the delayed P2 are both low, so it
-* rises with the CLK fall, while P1 still holds the adder on its inputs. It
-* falls about 1 ns into P2, so the adder reset to VCM takes up the kick of
-* the latch precharge before the sum floats again in P1. A strobe that fell
-* with the CLK rise left part of that kick on the sum and narrowed the
-* thresholds at ff_hot. The clock input holds it low from the CLK rise on,
-* where the delayed P2 alone would let it pulse. The gate drives the flash's
+* STROBE is high while the clock and P2 are both low, so it rises with the
+* CLK fall, while P1 still holds the adder on its inputs, and falls as P2
+* rises. The latch precharge then kicks the adder's top plates while their
+* P2 reset to VCM closes, and the solver walks the precharge within the
+* burst of time steps of P2 rising. A strobe that fell with the CLK rise left
+* part of that kick on the sum and narrowed the thresholds at ff_hot. The
+* clock input holds it low from the CLK rise on. The gate drives the flash's
 * strobe buffer directly.
 XMNSTB  STROBE ck     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
-XMNSTC  STROBE p2x    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
+XMNSTC  STROBE P2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1
 XMPSTB  stm    ck     VDD    VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1  $ two in series
-XMPSTC  STROBE p2x    stm    VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1
+XMPSTC  STROBE P2     stm    VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1
 
 * ----------------------------------------------------------------------------
 * Wire estimate
