@@ -422,6 +422,26 @@ given.
     pull-up of L = 1.7 um gives 1.90 ns at ff_hot and 1.64 ns at
     ff_cold_rc_high, the closest crossed corner.
 
+5.22 The lean clock generators changed the code sequences at tt.
+    The 58-device clock generator of commit c2a19ed (Whole-circuit runs,
+    Section 3.7) met every row of the check bench at the locked and crossed
+    corners and made no decision or DWA error in whole runs. But at tt its
+    256 counted codes held single periods three codes off their neighbours,
+    4 7 4 three times at +0.5 FS and 3 0 3 three times at -0.5 FS, and the
+    mean at +0.5 FS read one count above that of the 92-device generator.
+    Four whole runs of the 92-device generator at tt (+0.5 and -0.5 FS, two
+    of them with 0.5 fF more on the phase 1 window) held no such period, nor
+    did the CI run of commit b9186a0 (Whole-circuit runs, Section 3.3). Each
+    excursion followed a period whose sum lay within 1.4 mV of the D2 or D4
+    threshold (+/-38.5 mV at the latch input) and whose code was the one
+    nearer mid-scale, which the decision check allows. The variants read 2
+    and 5 such periods with the strobe's two inverters back, 1 with a strobe
+    gate of twice the width, 0 and 1 with every keeper back, and 0, 0 and 1
+    for the 92-device generator with only its delay stages, only its non-
+    overlap delays or only its pairs made as in the 58-device one (-0.5 FS).
+    No single change accounts for them, so the cause is not found, and the
+    92-device generator stays.
+
 6. Noise
 --------
 

@@ -93,8 +93,9 @@ strobe_into_p2_ns               1.12            0.87        0.64             1.0
 The strobe is closest to P1 falling at ff_cold_rc_high, 0.07 ns above its
 limit, where the latches are also fastest.
 
-The 58-device clock generator of commit c2a19ed (Clock generator record,
-Section 1) was run through the same configuration, ``signoff run
+The 58-device clock generator of commit c2a19ed, tried for its run cost and
+not kept (Whole-circuit runs, Section 3.7), was run through the same
+configuration, ``signoff run
 signoff/crossed.toml -j 2``, which again ended in SIGNOFF PASS. Its
 clockgen_check figures are given below. The other benches' circuits did not
 change, and their figures are not repeated.

@@ -355,3 +355,208 @@ ss_hot, +0.5 FS their means agree. At ff_hot, 0 FS the deck's mean read
 one count in 256, more than the 0.05 % FS allowed, and the deck's set-up
 does not stand there. The reference runs took 1.46 to 1.51 times the deck's
 CPU time and 1.41 to 1.44 times its iterations.
+
+3.7 Run cost of the clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clock generator of 58 devices in place of 92 (commit c2a19ed) was built for
+a cheaper run, without moving a phase edge against the check bench's rows, and
+was not kept (end of this section). The runs below are short runs of 36
+periods (12 settling, 24 counted) of the deck as plain ngspice runs of the
+schematic (``make run-cost``, scripts/run_cost.py). They take the other
+circuits of commit e5943b1 and the clock generator named in each line. The
+decks include only the corner's sections of the kit's library, and loading
+them with the circuit takes 3.1 CPU-s of each cpu_s (``scripts/run_cost.py
+load`` at tt). The gaps are the modulator bench's nonoverlap_12_ns and
+nonoverlap_21_ns.
+
+The changes were tried in the order below, each on the one before.
+
+====== ==========================================================================
+Change Clock generator
+====== ==========================================================================
+92     the generator of commit e5943b1
+A      one delay stage (pull-up L = 1.7 um) in place of four; each non-overlap
+       delay one inverter of the other phase's complement (pull-down
+       L = 1.2 um); the strobe gate takes that delayed P2 in place of its own
+       late copy; LCLK one inverter of the early phase 1 node; no keepers in
+       the late pairs (70 devices)
+B      non-overlap pull-downs of 1.7 um (P1) and 1.5 um (P2)
+C      no keepers in the early pairs (62 devices)
+D      the strobe gate drives STROBE without its two inverters (58 devices)
+E      non-overlap pull-downs of 2 um (P1) and 1.2 um (P2), pull-up of the
+       delayed P2 W = 0.84 um
+F      late pairs made from P1E and P2E by an inverter and a matched gate,
+       the circuit of commit c2a19ed
+T      the strobe gate takes P2 itself, so STROBE falls as P2 rises (on D, E
+       and F, with a P2 pull-down of 1.8 um on F); this moves an edge
+====== ==========================================================================
+
+The first table gives each change as it was tried. Up to three of these runs
+and up to eight other simulations shared the 8 cores, so cpu_s compares only
+between runs made at the same time. Accepted points, rejected points and
+iterations do not depend on the load.
+
+====== ================ ===== ======== ======== ========== ============ ========== ==========
+Change Point            cpu_s accepted rejected iterations decisions    dwa_errors gaps (ns)
+====== ================ ===== ======== ======== ========== ============ ========== ==========
+92     tt, +0.5 FS      136.2 7426     2777     45731      0            0          0.92, 0.93
+92     tt, -0.5 FS      132.9 7371     2735     45728      0            0          0.92, 0.93
+92     ss_cold, +0.5 FS 142.1 7667     2971     47471      1 (period 4) 0          1.16, 1.20
+92     ff_hot, 0 FS     132.7 7126     2671     45881      0            0          0.77, 0.77
+A      tt, +0.5 FS      131.8 7166     2678     45479      0            0          0.74, 0.88
+A      tt, -0.5 FS      134.6 7032     2528     44655      0            0          0.76, 0.88
+A      ff_hot, 0 FS     125.5 6781     2526     43125      0            0          0.64, 0.76
+B      tt, +0.5 FS      149.3 7241     2764     46734      0            0          0.94, 1.01
+C      tt, +0.5 FS      141.6 7076     2560     44584      0            0          0.81, 0.92
+D      tt, +0.5 FS      129.7 6975     2483     42300      0            0          0.78, 1.04
+D      tt, -0.5 FS      144.5 6900     2478     42453      0            0          0.77, 1.04
+D      ss_cold, +0.5 FS 141.7 6999     2519     43566      0            0          0.89, 1.19
+D      ff_hot, 0 FS     134.2 6655     2388     41142      0            0          0.69, 0.89
+E      tt, +0.5 FS      144.8 6845     2450     41882      0            0          0.90, 0.92
+E      tt, -0.5 FS      145.1 6956     2454     42509      0            0          0.87, 0.93
+E      ss_cold, +0.5 FS 147.0 6933     2505     43387      0            0          0.99, 1.06
+E      ff_hot, 0 FS     128.9 6637     2335     40594      0            0          0.77, 0.79
+F      tt, +0.5 FS      101.1 6990     2480     42551      0            0          1.01, 0.96
+F      ss_cold, +0.5 FS 102.2 7027     2471     43327      1 (period 4) 0          1.16, 1.11
+F      ff_hot, 0 FS     140.3 6742     2445     41409      0            0          0.88, 0.83
+T on D tt, +0.5 FS      116.9 6636     2391     40735      0            0          0.79, 0.77
+T on E tt, +0.5 FS      124.1 6684     2375     40756      0            0          0.88, 0.70
+T on E ff_hot, +0.5 FS  128.2 6344     2124     38703      0            0          0.78, 0.61
+====== ================ ===== ======== ======== ========== ============ ========== ==========
+
+Every change but T keeps the order of the phase edges and meets the check
+bench's rows at the four corners. In the second table the three runs of each
+point ran at the same time, so their cpu_s compare.
+
+====== ================ ===== ======== ======== ========== ============ ========== ==========
+Change Point            cpu_s accepted rejected iterations decisions    dwa_errors gaps (ns)
+====== ================ ===== ======== ======== ========== ============ ========== ==========
+92     tt, +0.5 FS      151.5 7426     2777     45731      0            0          0.92, 0.93
+F      tt, +0.5 FS      131.0 6990     2480     42551      0            0          1.01, 0.96
+T on F tt, +0.5 FS      122.8 6740     2310     40925      0            0          1.01, 0.91
+92     tt, -0.5 FS      123.3 7371     2735     45728      0            0          0.92, 0.93
+F      tt, -0.5 FS      118.5 6986     2475     42561      0            0          1.01, 0.96
+T on F tt, -0.5 FS      121.1 6655     2371     40786      0            0          1.01, 0.91
+92     ss_cold, +0.5 FS 154.1 7667     2971     47471      1 (period 4) 0          1.16, 1.20
+F      ss_cold, +0.5 FS 131.0 7027     2471     43327      1 (period 4) 0          1.16, 1.11
+T on F ss_cold, +0.5 FS 121.3 6751     2316     41232      1 (period 4) 0          1.16, 1.04
+92     ff_hot, 0 FS     150.4 7126     2671     45881      0            0          0.77, 0.77
+F      ff_hot, 0 FS     131.5 6742     2445     41409      0            0          0.88, 0.83
+T on F ff_hot, 0 FS     120.5 6471     2238     39853      0            0          0.89, 0.80
+====== ================ ===== ======== ======== ========== ============ ========== ==========
+
+Against the 92-device generator, F took 6.9 % to 9.7 % fewer iterations and
+3.9 % to 15.0 % less CPU time, and T on F 10.5 % to 13.1 % fewer iterations
+and 1.8 % to 21.3 % less CPU time. Every run made no DWA error, and the one
+decision error at ss_cold is the one after reset (design notes, 5.13). The 24
+counted codes of F follow those of the 92-device generator for 15 periods at
+tt, +0.5 FS, 23 at tt, -0.5 FS, 4 at ss_cold and 6 at ff_hot, and their sums
+differ by one count or none. T on F gives exactly the codes of the 92-device
+generator at tt, +0.5 FS.
+
+The rejected steps and Newton iterations of a period were counted through
+ngspice's shared library (``scripts/run_cost.py steps``, tt, +0.5 FS). Its
+runs accept the same points as the plain runs to within 0.1 %, and reject 2 %
+to 3 % more steps and take about 1 % more iterations. The table gives the
+accepted points of the plain run and the rejected steps and iterations of the
+shared-library run, a period each, in each window from the CLK source's rise,
+averaged over the 24 counted periods.
+
+============= ============================ =============== =============== ===============
+Window (ns)   Edges                        92              D               T on D
+============= ============================ =============== =============== ===============
+0 to 0.8      CLK rise, clock buffer       6 / 1 / 40      6 / 1 / 41      6 / 1 / 41
+0.8 to 1.6    P2E and P2 fall              29 / 15 / 191   32 / 18 / 209   32 / 19 / 211
+1.6 to 2.6    LCLK, SEL, P1E and P1 rise   32 / 10 / 188   27 / 8 / 168    30 / 11 / 182
+31.6 to 33.0  strobe rises, latches decide 27 / 13 / 234   26 / 10 / 196   26 / 11 / 208
+33.0 to 33.8  delay stages                 6 / 2 / 33      3 / 1 / 20      3 / 0 / 16
+33.8 to 34.5  P1E, P1 and LCLK fall        21 / 12 / 162   16 / 11 / 145   16 / 11 / 148
+34.5 to 34.85 thermometer events, SEL      10 / 3 / 51     12 / 2 / 48     10 / 2 / 44
+34.85 to 35.5 P2E and P2 rise              23 / 11 / 141   21 / 10 / 136   25 / 13 / 161
+35.5 to 36.5  strobe falls, precharge      22 / 10 / 124   18 / 8 / 94     9 / 1 / 39
+elsewhere                                  33 / 2 / 129    36 / 3 / 136    29 / 1 / 97
+period                                     210 / 80 / 1292 196 / 72 / 1192 186 / 69 / 1146
+============= ============================ =============== =============== ===============
+
+The iterations come in bursts after the phase edges, where the integrators,
+the adder, the latches and the logic's events respond. From 92 devices to D
+the strobe's rise with the latch decisions went from 234 to 196 iterations a
+period, the delay stages' window from 33 to 20 and the strobe's fall from 124
+to 94, while the other windows moved by 20 or less each way. The strobe
+falling with P2 rising (T) takes the precharge into the burst of P2 rising and
+saves another 55 there, of which the burst of P2 rising gives back 25. The
+bursts of the two phase edges at the CLK rise, of the latch decisions and of
+P1 falling and P2 rising stay, as the non-overlap and the strobe's lead over
+P1 keep them apart.
+
+Whole runs of 272 periods with F (``signoff sim signoff/macrosigma.toml
+modulator``, schematic of commit c2a19ed, 0.9 V input common mode) gave the
+table below. The tt runs ran three at a time. The runs at ff_hot and ss_cold
+ran with one run of the 92-device generator at tt, +0.5 FS, and up to eight
+other simulations shared the 8 cores throughout, so cpu_s compares only within
+a batch. The last column counts the steps of three codes or more in the 256
+counted codes.
+
+========= ================ ===== =========== ======== ========== ============ ========== ============== ============ ==========
+Generator Point            cpu_s time_points rejected iterations decisions    dwa_errors mean_error_pct gaps (ns)    steps of 3
+========= ================ ===== =========== ======== ========== ============ ========== ============== ============ ==========
+F         tt, -0.5 FS      825.6 52674       18513    320098     0            0          0.0000         1.009, 0.959 6
+F         tt, 0 FS         799.7 50692       17749    310047     0            0          0.0000         1.007, 0.961 0
+F         tt, +0.5 FS      871.9 52885       18560    321312     0            0          0.1116         1.008, 0.959 6
+F         ff_hot, 0 FS     874.9 50270       18369    310600     0            0          0.1116         0.878, 0.826 28
+F         ss_cold, +0.5 FS 914.4 53313       18607    328736     1 (period 4) 0          0.1116         1.155, 1.104 0
+92        tt, +0.5 FS      993.3 55970       21268    347910     0            0          0.0000         0.915, 0.926 0
+========= ================ ===== =========== ======== ========== ============ ========== ============== ============ ==========
+
+Every run made no DWA error, and the decision error at ss_cold is the one
+after reset. F took 7.6 % fewer iterations than the 92-device generator at tt,
++0.5 FS, and in the batch of the last three rows an iteration of F cost 1 % to
+3 % less CPU time, so a tt run costs about 9 % to 10 % less at the same load.
+On a machine loaded as in the runs of Section 3.3, where a tt run took about
+1,270 s, that is about 1,150 s. The steps at ff_hot are the bursts that the
+92-device generator also shows there (Section 3.3). The first counted codes
+were the following.
+
+========= ================ ===========================================================
+Generator Point            First 30 counted codes
+========= ================ ===========================================================
+F         tt, -0.5 FS      1 2 2 1 3 1 1 3 1 2 2 1 3 1 1 3 1 2 2 1 3 1 1 3 1 2 2 2 1 2
+F         tt, 0 FS         4 3 3 4 4 3 3 4 4 3 3 4 4 3 3 4 4 3 3 4 4 3 3 4 4 3 3 4 4 3
+F         tt, +0.5 FS      6 5 5 6 4 6 6 4 6 5 5 5 6 5 5 6 5 5 5 5 6 5 5 6 5 5 5 5 6 5
+F         ff_hot, 0 FS     5 3 3 5 2 4 4 2 5 3 3 5 2 4 4 2 5 3 3 5 2 4 4 2 5 3 4 2 5 3
+F         ss_cold, +0.5 FS 5 4 6 6 5 5 5 5 6 5 5 6 5 5 5 5 6 5 5 6 5 5 5 5 6 5 5 6 5 5
+92        tt, +0.5 FS      6 5 5 6 4 6 6 4 6 5 5 6 4 6 6 4 6 5 5 6 4 6 6 4 6 5 5 6 4 6
+========= ================ ===========================================================
+
+At tt the codes of F hold single periods three codes off their neighbours
+(4 7 4 at +0.5 FS, 3 0 3 at -0.5 FS, three of each), and the mean at +0.5 FS
+reads one count above that of the 92-device generator. The runs below looked for the
+cause, all at tt, in four batches of three with up to eight other simulations.
+Every one made no decision or DWA error.
+
+============================ =========== ====== =========== ======== ========== ============== ==========
+Generator                    Point       cpu_s  time_points rejected iterations mean_error_pct steps of 3
+============================ =========== ====== =========== ======== ========== ============== ==========
+92                           tt, -0.5 FS 1240.5 55648       20809    346216     0.0000         0
+92, 0.5 fF on the window     tt, +0.5 FS 1248.5 56378       21139    348649     0.0000         0
+92, 0.5 fF on the window     tt, -0.5 FS 1225.7 55670       20743    345917     0.0000         0
+92, delay stage of A         tt, -0.5 FS 1170.3 54117       19502    342249     0.1116         0
+92, non-overlap delays of E  tt, -0.5 FS 1198.0 55752       20930    350746     0.0000         0
+92, pairs of F               tt, -0.5 FS 1100.4 54593       19344    335423     0.0000         2
+92, pairs of F               tt, +0.5 FS 1265.1 54796       19748    337566     0.0000         0
+F, strobe inverters back     tt, +0.5 FS 1099.2 54021       20289    342528     0.0000         4
+F, strobe inverters back     tt, -0.5 FS 1093.3 53726       19943    341141     0.0000         10
+F, strobe gate twice as wide tt, +0.5 FS 1030.9 54189       19414    323749     0.0000         2
+F, every keeper back         tt, +0.5 FS 1274.3 53424       19247    331341     0.0000         0
+F, every keeper back         tt, -0.5 FS 1267.7 53091       18996    329494     0.0000         2
+============================ =========== ====== =========== ======== ========== ============== ==========
+
+The 92-device generator held no such period in four runs. F held them with its
+strobe inverters back, with a wider strobe gate and with every keeper back,
+and the 92-device generator held one with only its pairs made as in F, so no
+single change accounts for them (design notes, 5.22). F is therefore not kept,
+and the circuit keeps the 92-device generator. Cutting a third of the clock
+generator's devices and most of its internal edges saved about a tenth of the
+run cost, so a tt run below 850 s at the load of Section 3.3 needs more than
+the clock generator.
