@@ -32,7 +32,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import flash_offset  # noqa: E402
-from macrosigma import dcmean, ngspice, periods, waveforms  # noqa: E402
+from macrosigma import ngspice, periods, waveforms  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator_dc.sp"
 WORK = ROOT / "build" / "run-cost"
@@ -91,7 +91,7 @@ def build_deck(corner, dc_input, clockgen=None):
 
 
 def load_deck(corner):
-    """The short deck with its control section cut to quit, which costs the kit's parsing alone."""
+    """The short deck with its control section cut to quit, which costs loading the models and the circuit."""
     deck = build_deck(corner, 0.0)
     deck, cut = re.subn(r"(?ms)^\.control\n.*?^\.endc\n", ".control\nquit\n.endc\n", deck)
     deck, measures = re.subn(r"(?m)^\.meas .*\n", "", deck)
