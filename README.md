@@ -97,7 +97,7 @@ The project's own rows hold the following.
 A whole-circuit run of 272 periods took 1189 to 1417 CPU seconds in the CI
 run (tt 1258 s to 1282 s), with the deck's set-up (xtrtol 3 and device
 bypass), against the plan's budget of 7 CPU minutes (420 s, with 4 the
-aim) and the 600 s aimed at for tt, so the budget is not met. Whole-circuit runs, Section 3, says what was tried. Against
+aim) and the 600 s aimed at for tt, so the budget is not met. Whole-circuit runs, Section 3, says what was tried. A clock generator of 58 devices cut a tt run by about a tenth at the same load but changed the code sequences at tt, and was not kept (Section 3.7). Against
 ngspice's own set-up (xtrtol 1, no bypass) the deck's matched at tt, 0 FS
 and ss_hot, +0.5 FS, and its mean at ff_hot, 0 FS differed by one code
 count in 256 (0.11 % FS, over the 0.05 % FS allowed), on the circuit of
@@ -137,8 +137,9 @@ are make targets: `make ron-sweep`, `make flash-mismatch`, `make
 flash-corners`, `make clockgen-check`, `make modulator-fs02`, `make
 dwa-trace` (every input edge that the logic receives, against the LCLK
 crossings), `make modulator-setup` (whole runs with the deck's set-up and
-with ngspice's own) and `make latch-record` (decision time, kickback and
-hold of the flash latches in short whole runs). Their results are in
+with ngspice's own), `make latch-record` (decision time, kickback and
+hold of the flash latches in short whole runs) and `make run-cost` (solver
+counts, checks and phase timing of short whole runs). Their results are in
 doc/records/.
 
 ## 4. Layout of the repository
