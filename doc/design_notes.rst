@@ -422,15 +422,37 @@ given.
     pull-up of L = 1.7 um gives 1.90 ns at ff_hot and 1.64 ns at
     ff_cold_rc_high, the closest crossed corner.
 
-5.22 The logic saw one LCLK edge twice in a whole run at ss_cold.
-    With LCLK taken from the early phase 1 node (one inverter on the node
+5.22 The lean clock generators changed the code sequences at tt.
+    The 58-device clock generator of commit c2a19ed (Whole-circuit runs,
+    Section 3.7) met every row of the check bench at the locked and crossed
+    corners and made no decision or DWA error in whole runs. But at tt its
+    256 counted codes held single periods three codes off their neighbours,
+    4 7 4 three times at +0.5 FS and 3 0 3 three times at -0.5 FS, and the
+    mean at +0.5 FS read one count above that of the 92-device generator.
+    Four whole runs of the 92-device generator at tt (+0.5 and -0.5 FS, two
+    of them with 0.5 fF more on the phase 1 window) held no such period, nor
+    did the CI run of commit b9186a0 (Whole-circuit runs, Section 3.3). Each
+    excursion followed a period whose sum lay within 1.4 mV of the D2 or D4
+    threshold (+/-38.5 mV at the latch input) and whose code was the one
+    nearer mid-scale, which the decision check allows. The variants read 2
+    and 5 such periods with the strobe's two inverters back, 1 with a strobe
+    gate of twice the width, 0 and 1 with every keeper back, and 0, 0 and 1
+    for the 92-device generator with only its delay stages, only its non-
+    overlap delays or only its pairs made as in the 58-device one (-0.5 FS).
+    No single change accounts for them, so the cause is not found, and the
+    92-device generator stays.
+
+5.23 The logic saw one LCLK edge twice in a whole run at ss_cold.
+    With the 58-device clock generator of 5.22 and the DAC drive of the
+    logic, LCLK taken from the early phase 1 node (one inverter on the node
     that also drives P1E), the whole run at ss_cold, 0 FS read 122 DWA
     errors: from period 150 on, the logic's pointer led the check's by one
     step of the code, and the analog LCLK held one clean rise every period.
     The edge reached the logic twice through the co-simulation, where a
-    rejected analog step after an input event cannot be taken back. LCLK is
-    again the phase 1 window buffered by two inverters of its own, as in
-    every earlier whole run, none of which slipped.
+    rejected analog step after an input event cannot be taken back. With
+    LCLK buffered from the phase 1 window again the same point and ss_cold,
+    +0.5 FS and ff_hot, 0 FS read no DWA error. The 92-device generator,
+    which stays, has always buffered it so.
 
 6. Noise
 --------
