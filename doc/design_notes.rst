@@ -537,8 +537,8 @@ given.
 8.2 A step that settled linearly stopped the model bench.
     At ss_cold in mismatch sample 1 the tail of integrator 1's full-scale
     step extrapolated to 0.96 of the step, so no slew rate could be read
-    and the bench failed. Such a step now takes |step| / tau, the least slew
-    rate at which the model's law keeps it linear.
+    and the bench failed. Such a step now takes its size over tau as the
+    slew rate, the least at which the model's law keeps it linear.
 
 8.3 Integrator 1's output common mode sat 56 mV below VCM in one sample.
     In mismatch sample 10 at ss_cold the model bench's integrator transient

@@ -356,53 +356,7 @@ one count in 256, more than the 0.05 % FS allowed, and the deck's set-up
 does not stand there. The reference runs took 1.46 to 1.51 times the deck's
 CPU time and 1.41 to 1.44 times its iterations.
 
-Point         Circuit cpu_s   accepted rejected iterations decision_errors dwa_errors
-============= ======= ======= ======== ======== ========== =============== ==========
-tt, +0.5 FS   before  145.8   7426     2777     45731      0               0
-tt, +0.5 FS   after   123.3   7552     2744     46189      0               0
-ss_cold, +0.5 before  156.8   7667     2971     47471      1 (reset)       0
-ss_cold, +0.5 after   120.5   7779     2790     47378      1 (reset)       0
-ff_hot, 0 FS  before  149.8   7126     2671     45881      0               0
-ff_hot, 0 FS  after   127.9   7309     2651     46304      0               0
-============= ======= ======= ======== ======== ========== =============== ==========
 
-The codes of the two circuits are the same in every period at tt, +0.5 FS
-and ss_cold, +0.5 FS, where the decision after reset (design notes, 5.13)
-is the same in both. At ff_hot, 0 FS they agree for 23 periods and then
-follow two different paths of the ff_hot cycle (Whole-circuit runs, Section
-3.3), each decision agreeing with the sum at the strobe. The points and
-iterations hardly change, so the saving of 15 % to 23 % of the CPU comes
-from the devices that no longer need evaluating. The drive lines are now
-charged by the logic's bridge, so their few microwatts no longer appear in
-power_mw, as the SEL lines' did not before.
-
-3.9 Charge tolerance
-~~~~~~~~~~~~~~~~~~~~
-
-The flash's block simulation for the model showed that its thresholds move
-with ngspice's default charge tolerance (design notes, 7.5). Two 36-period
-runs of the modulator bench through ``signoff sim`` (12 settling, 24
-counted, schematic, with the DAC drive of Section 3.8) repeated the points
-of that section with ``chgtol=1e-16`` added to the deck's options.
-
-============== ============= ======= ======== ======== ========== =============== ===================
-Point          Charge tol.   cpu_s   accepted rejected iterations decision_errors threshold_error_pct
-============== ============= ======= ======== ======== ========== =============== ===================
-tt, +0.5 FS    default       123.3   7552     2744     46189      0               2.28
-tt, +0.5 FS    1e-16 C       248.4   21488    8171     99784      0               0.67
-ss_cold, +0.5  default       120.5   7779     2790     47378      1 (reset)       42.99
-ss_cold, +0.5  1e-16 C       274.9   23597    9750     112072     1 (reset)       31.99
-============== ============= ======= ======== ======== ========== =============== ===================
-
-At tt the codes are the same in all 36 periods but the last. At ss_cold
-they agree up to period 10, including the decision error after reset, and
-then follow another path of the loop, with no decision error in either. The
-tighter tolerance takes about twice the CPU and three times the points, so
-the deck keeps the default. About a quarter of the ss_cold threshold spread
-that the whole runs read is therefore numerical, and the rest (thresholds
-about 1.3 times their taps) agrees with the model's flash run at the same
-corner (threshold scale 1.31).
-=======
 3.7 Run cost of the clock generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -626,4 +580,50 @@ modulator bench through ``signoff sim`` on the schematic, before (commit
 e5943b1) and after the change. Four to six ran at once on the 8 cores, so
 cpu_s is comparable only within the table.
 
-============= ======= ======= ======== ======== ========== =============== ===
+============= ======= ======= ======== ======== ========== =============== ==========
+Point         Circuit cpu_s   accepted rejected iterations decision_errors dwa_errors
+============= ======= ======= ======== ======== ========== =============== ==========
+tt, +0.5 FS   before  145.8   7426     2777     45731      0               0
+tt, +0.5 FS   after   123.3   7552     2744     46189      0               0
+ss_cold, +0.5 before  156.8   7667     2971     47471      1 (reset)       0
+ss_cold, +0.5 after   120.5   7779     2790     47378      1 (reset)       0
+ff_hot, 0 FS  before  149.8   7126     2671     45881      0               0
+ff_hot, 0 FS  after   127.9   7309     2651     46304      0               0
+============= ======= ======= ======== ======== ========== =============== ==========
+
+The codes of the two circuits are the same in every period at tt, +0.5 FS
+and ss_cold, +0.5 FS, where the decision after reset (design notes, 5.13)
+is the same in both. At ff_hot, 0 FS they agree for 23 periods and then
+follow two different paths of the ff_hot cycle (Whole-circuit runs, Section
+3.3), each decision agreeing with the sum at the strobe. The points and
+iterations hardly change, so the saving of 15 % to 23 % of the CPU comes
+from the devices that no longer need evaluating. The drive lines are now
+charged by the logic's bridge, so their few microwatts no longer appear in
+power_mw, as the SEL lines' did not before.
+
+3.9 Charge tolerance
+~~~~~~~~~~~~~~~~~~~~
+
+The flash's block simulation for the model showed that its thresholds move
+with ngspice's default charge tolerance (design notes, 7.5). Two 36-period
+runs of the modulator bench through ``signoff sim`` (12 settling, 24
+counted, schematic, with the DAC drive of Section 3.8) repeated the points
+of that section with ``chgtol=1e-16`` added to the deck's options.
+
+============== ============= ======= ======== ======== ========== =============== ===================
+Point          Charge tol.   cpu_s   accepted rejected iterations decision_errors threshold_error_pct
+============== ============= ======= ======== ======== ========== =============== ===================
+tt, +0.5 FS    default       123.3   7552     2744     46189      0               2.28
+tt, +0.5 FS    1e-16 C       248.4   21488    8171     99784      0               0.67
+ss_cold, +0.5  default       120.5   7779     2790     47378      1 (reset)       42.99
+ss_cold, +0.5  1e-16 C       274.9   23597    9750     112072     1 (reset)       31.99
+============== ============= ======= ======== ======== ========== =============== ===================
+
+At tt the codes are the same in all 36 periods but the last. At ss_cold
+they agree up to period 10, including the decision error after reset, and
+then follow another path of the loop, with no decision error in either. The
+tighter tolerance takes about twice the CPU and three times the points, so
+the deck keeps the default. About a quarter of the ss_cold threshold spread
+that the whole runs read is therefore numerical, and the rest (thresholds
+about 1.3 times their taps) agrees with the model's flash run at the same
+corner (threshold scale 1.31).
