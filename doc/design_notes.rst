@@ -440,7 +440,8 @@ given.
     for the 92-device generator with only its delay stages, only its non-
     overlap delays or only its pairs made as in the 58-device one (-0.5 FS).
     No single change accounts for them, so the cause is not found, and the
-    92-device generator stays.
+    92-device generator stays. Note 8.5 later showed these steps to be the
+    loop's own, so this reason does not stand.
 
 5.23 The logic saw one LCLK edge twice in a whole run at ss_cold.
     With the 58-device clock generator of 5.22 and the DAC drive of the
@@ -553,3 +554,36 @@ given.
     calibration, and in ss_hot sample 10 it never saw latch D0 on both
     sides of its threshold, which the latches' memory of their last
     decision can hide. Both samples give no parameters. Not mended yet.
+
+8.5 Three-code steps at tt were taken for a fault of the lean clock generators.
+    Design note 5.22 dropped the 58-device clock generator because its tt
+    codes held single periods three codes off their neighbours, which the
+    92-device generator's runs then held none of. In the CI run of commit
+    8aabc60 the 92-device generator's tt runs hold 2 such steps at +0.5 FS
+    (4 7 4) and 4 at -0.5 FS (3 0 3), with no decision error. The model,
+    run from reset with the parameters that its block simulations gave at
+    tt (make model-levels, same commit), holds 2 and 4 at the same inputs
+    and 0 at 0 FS, as the transistors do, and its codes equal theirs for
+    the first 28, 20 and 50 periods after reset. The ideal loop holds none
+    at +/-0.5 FS only because it sits on a threshold there: the unit ratio
+    rounded at its seventh digit alone gives it 64 in 256 periods. The steps are the
+    loop's own at these inputs, not a fault of either generator, so the
+    reason of 5.22 does not stand; the lean generator is not rebuilt here.
+    A code sequence is now held against the model at the same parameters,
+    not against another circuit's runs.
+
+8.6 The bias generator's flicker noise reaches OTA1's output in some samples.
+    In the CI run of commit 8aabc60 the worst model SNDR, 80.1 dB at ff_hot
+    in mismatch sample 15, rose to 84.2 dB with OTA1's flicker term taken
+    out, and to no more than 81.2 dB with any other parameter made ideal.
+    That sample's noise run put 66.5 uVrms of in-band flicker at OTA1's
+    input, against 14 uV to 16 uV in most samples (up to 46.8 uV in ff_hot
+    sample 5 and 40.5 uV in tt sample 15). The noise deck of sample 15, run
+    again with ngspice's per-device noise at 100 Hz and 1 kHz, gave 95 % of
+    the output noise to the bias generator's devices (the flicker of xmn1,
+    xmpb and xmn6 first), and the same deck of ff_hot sample 9 (15 uV) 17 %.
+    The bias noise is common to both halves of the OTA, and the sample's
+    mismatch turns it into a differential one. The noise row judges the
+    corners without mismatch, where it reads 28.8 uVrms at worst. Not mended
+    yet: a filter on the bias lines into OTA1, or bias devices of lower
+    flicker, would take it out. It stands on the list of open items.

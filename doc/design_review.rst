@@ -17,9 +17,15 @@ simulator) added R3-1 to R3-5. R3-6 records the change of the phase timing
 that the decisions at +/-0.5 FS called for. The plan asks for such a change
 to be reviewed again before it is built, and it was built without that
 review, so its rows and runs are listed here for it. R3-7, the delay that
-widens the non-overlap in the whole circuit, was built the same way. The last column says
-whether the covering test or run has been run on the current design, and
-what it gave.
+widens the non-overlap in the whole circuit, was built the same way. A review
+of the corners work (its netlists, records and open items, whole runs at
+points no row names, profiles of the run cost, an ideal-loop estimate of the
+flash's effect) added R4-1 to R4-5. The plan was then revised: the phase
+timing as built, with the changes of R3-6 and R3-7, went into its clock
+section, and the DAC's reference switch drive moved into the DWA logic. One
+fresh reviewer who had only the specification and the revised plan read it
+and added R5-1 to R5-9. The last column says whether the covering test or
+run has been run on the current design, and what it gave.
 
 The table lists every finding with its coverage.
 
@@ -237,3 +243,149 @@ The table lists every finding with its coverage.
        measurement, at the points of dc_mean.
      - run, met: 0.76 ns (ff_hot) to 1.21 ns in the whole runs of the CI run
        of commit b9186a0
+   * - R4-1
+     - A right whole run cost 1258 to 1282 CPU-s at tt in CI and CI took 109
+       of its 120 minutes, which leaves no room for the model, the layout
+       and the logic flow. The clock generator's internal edges made most
+       of the rejected steps.
+     - high
+     - A budget of 850 CPU-s a whole run at tt and 1000 at the worst point.
+       The DAC's select gating (84 MOSFETs) moved into the DWA logic, whose
+       own outputs now drive the reference switches. Clock generators of 58
+       and 60 devices were built and measured and not kept (design notes,
+       5.22 and 5.23).
+     - cpu_s, iterations, time points and rejected points of every whole
+       run; the wall and CPU time of each configuration and the core count
+       that ``make check`` prints; Whole-circuit runs, Sections 3.7 and 3.8.
+     - run, not met: a tt whole run took 1006 to 1030 CPU-s in the CI
+       run of commit 8aabc60 and every whole run 701 to 1080; three
+       attempts recorded, open (run-cost)
+   * - R4-2
+     - The flash record's latch sigmas (0.21 to 0.32 LSB) and threshold scale
+       (up to 1.46 at ss_cold) put an ideal loop near or under 78 dB for the
+       worst of 20 seeds.
+     - high
+     - The behavioural model, fed by block simulations of each corner and
+       sample, judges the flash before the first integrator is drawn.
+     - The sndr rows (model bench, 20 samples at each corner), the project
+       row sndr_typical, and the flash variants of the model bench
+       (Behavioural model, Sections 2 and 4).
+     - run, met in the model: 80.1 dB to 85.7 dB in 78 of 80 samples
+       and 85.2 dB at tt in the CI run of commit 8aabc60; two samples gave
+       no figure, open (sndr)
+   * - R4-3
+     - Block simulations that cost what the block benches do (about 55 CPU-s
+       each) would put a model run at 220 CPU-s and the sndr rows alone at
+       17,800 CPU-s.
+     - high
+     - One clocked transient of both integrators, a flash threshold search
+       by bisection in place of the 326-period staircase, the OTA1 noise run
+       shared with the noise bench, noise draws made once per run; the bench
+       prints the CPU time of every block simulation.
+     - block_cpu_s, model_cpu_s and run_cpu_s of the model bench at every
+       corner and sample.
+     - run, not met: 53 to 104 CPU-s a run on a full machine and 35 s
+       at tt on a nearly idle one, CI run of commit 8aabc60; three
+       attempts recorded, open (model-cost)
+   * - R4-4
+     - On 2 cores no reachable whole run fits CI.
+     - high
+     - The budget states 8 cores, and CI prints its core count.
+     - The core count and times that ``make check`` prints.
+     - run: ``make check`` prints the core count with the wall and CPU time
+       of each configuration
+   * - R4-5
+     - The DC-mean and agreement budgets assumed 32 mV of latch sigma in loop
+       units, and the model had no OTA1 offset or charge injection.
+     - medium
+     - The model carries OTA1's offset and the charge injection from the
+       integrator transient of the same corner and sample, and the model
+       bench prints the worst 256-code DC error of the model.
+     - model_gap_pct at the corner points (row model_agreement), and
+       dc_error_mv of the model bench.
+     - run, met: model_gap_pct 0.11 % FS or less at all 12 points and
+       dc_error_mv 6.0 mV or less in every model bench run, CI run of
+       commit 8aabc60
+   * - R5-1
+     - With the DAC gated by P2 inside the logic, a P2 path of 2 ns would
+       hold the reference switches on into the next P1, so a unit would be
+       driven both ways.
+     - high
+     - The 2 ns sits in the thermometer path only. The P2 bridge carries no
+       delay and the drive lines follow P2 with the bridge's 0.2 ns edges.
+       In silicon the P2-to-line delay is a constraint of the logic flow,
+       below the P2-to-P1 gap less 0.5 ns.
+     - Project rows drive_release_in_circuit and drive_onset_in_circuit (at
+       least 0.5 ns at the points of dc_mean), and the drive check of every
+       period in dwa_errors. The flow constraint stands with the logic flow
+       on the list of open items.
+     - run, met: 0.65 ns and 0.86 ns at worst (ff_hot) and no DWA
+       error, CI run of commit 8aabc60; the flow's constraint is open
+       (dwa-flow)
+   * - R5-2
+     - The bridge stands as an ideal driver of the switch gates, at a level
+       that might not follow the corner's supply.
+     - medium
+     - No change. The bridge's high level is the corner's VDD, and the lines
+       are the logic's outputs, which standard cells will drive; their
+       charge, a few microwatts, is outside power_mw, as the SEL lines' was.
+     - Whole runs at every corner.
+     - run in every whole run
+   * - R5-3
+     - Fast and cold (ff, 1.9 V, -40 C) is faster than ff_hot for the clock
+       generator's long-channel stages, and no whole run reaches it.
+     - low
+     - The crossed corner ff_cold_rc_high holds the clock rows for the clock
+       generator. No whole run at that corner.
+     - clock_nonoverlap_12, clock_nonoverlap_21 and strobe_lead at
+       ff_cold_rc_high in signoff/crossed.toml.
+     - run, met: signoff/crossed.toml read SIGNOFF PASS in the CI run
+       of commit 8aabc60, worst at ff_cold_rc_high (1.07 ns, 1.08 ns and
+       a strobe lead of 1.57 ns)
+   * - R5-4
+     - The run-cost changes can at best just reach 850 CPU-s, not the aim.
+     - medium
+     - Measured, see R4-1.
+     - cpu_s of the whole runs in CI.
+     - run, not met: see R4-1, open (run-cost)
+   * - R5-5
+     - The specification aims CI at 30 minutes, which no plan of the whole
+       specification reaches.
+     - low
+     - No change: the aim is printed against CI's wall time.
+     - The wall times that ``make check`` prints.
+     - run, not met: about 100 minutes in the CI run of commit 8aabc60,
+       open (ci-aim)
+   * - R5-6
+     - With the measured flash the DC-error stack adds to 11.6 mV, over the
+       10 mV of 1 % FS.
+     - medium
+     - The model's 256-code DC error, with the measured offsets and
+       threshold scale, stands in for the linear stack. The budget itself is
+       not rewritten yet.
+     - dc_error_mv of the model bench; the dc_mean rows.
+     - run: worst model DC error 6.0 mV and dc_mean 0.11 % FS in the CI
+       run of commit 8aabc60; the budget's rewrite is open (dc-budget)
+   * - R5-7
+     - The bottom plates float between P2E rising and the drive arriving,
+       a state that no loop bench checks.
+     - low
+     - No change. The float lasts the early phase's lead and the drive's
+       edge, under a nanosecond and shorter than the loop's settling; the
+       step bench drives the DAC through the same gating 1.5 ns into P2.
+     - settling and settling_input_cm.
+     - run in CI
+   * - R5-8
+     - The logic's outputs are unknown before its reset reaches them.
+     - low
+     - No change in the circuit. The bench counts unknown bits after reset,
+       and the logic's reset test is not built yet.
+     - dwa_unknowns in every whole run; the row dwa_reset (open).
+     - open: the logic's own bench is not built
+   * - R5-9
+     - LCLK and the flash outputs carry no load from the logic's inputs.
+     - low
+     - The flow's pin and wire capacitance will load them once the logic
+       is placed.
+     - The logic flow (open).
+     - open: the logic flow is not built

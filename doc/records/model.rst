@@ -73,17 +73,17 @@ so the three decks of a sample draw their mismatch apart.
 
 The model bench ran through ``signoff sim`` at each corner without mismatch
 and in the mismatch samples listed, on the schematic netlists of commit
-b6a772a. SNDR is the model's at -3 dBFS in the 125 kHz band, and the DC
+8aabc60. SNDR is the model's at -3 dBFS in the 125 kHz band, and the DC
 error is the worst of its 256-code means against 33 DC inputs from -0.8 FS
 to +0.8 FS. CPU is that of the block simulations and the model together.
 
 =======  ======================  =================  ===========  ==============  ===================  =========
 Corner   SNDR, no mismatch (dB)  Worst sample (dB)  Median (dB)  Samples         Worst DC error (mV)  CPU (s)
 =======  ======================  =================  ===========  ==============  ===================  =========
-ff_hot   84.3                    80.1 (seed 15)     83.2         20              5.36                 51 to 86
-ss_cold  85.7                    80.7 (seed 8)      82.3         18 (+2 failed)  4.91                 59 to 104
-ss_hot   85.6                    80.3 (seed 12)     82.6         19 (+1 failed)  5.36                 56 to 99
-tt       85.2                    81.7 (seed 12)     83.6         20              6.03                 66 to 98
+ff_hot   84.3                    80.1 (seed 15)     83.2         20              5.36                 50 to 87
+ss_cold  85.7                    80.8 (seed 3)      82.3         19 (+1 failed)  4.91                 50 to 93
+ss_hot   85.5                    80.3 (seed 12)     82.8         19 (+1 failed)  5.36                 41 to 104
+tt       85.2                    81.8 (seed 12)     83.6         20              6.03                 35 to 76
 =======  ======================  =================  ===========  ==============  ===================  =========
 
 The runs below gave no figure, so the sndr row is not measured there.
@@ -92,6 +92,125 @@ The runs below gave no figure, so the sndr row is not measured there.
 Run                 Bench message
 ==================  ========================================================================
 ss_cold, sample 10  integrator 1 output common mode = 0.8393 V, more than 50 mV from 0.899 V
-ss_cold, sample 17  Vo1 and Vo2 must step in the last four periods and only there
 ss_hot, sample 10   the thresholds do not rise from D0 to D6
 ==================  ========================================================================
+
+3. Input level and DC transfer
+------------------------------
+
+The model ran with the parameters that its block simulations gave at
+tt without mismatch (schematic netlists of commit 8aabc60), on a coherent
+sine near 20 kHz over 16,384 periods with a Hann window. The table gives
+the SNDR in the 125 kHz band against the input level.
+
+============  =========
+Input (dBFS)  SNDR (dB)
+============  =========
+-90           -0.8
+-80           7.5
+-70           18.3
+-60           28.0
+-50           38.0
+-40           48.0
+-30           58.4
+-20           67.9
+-10           78.3
+-6            82.4
+-3            85.2
+-1            86.6
+0             61.0
+============  =========
+
+Peak SNDR is 86.6 dB at -1 dBFS. The SNDR reaches 0 dB at about
+-89 dBFS, interpolated between the two levels around it, so the dynamic
+range is about 89 dB.
+
+The DC transfer ran over 101 inputs from -1 FS to +1 FS, each the mean of
+256 codes after 16 settling periods from reset. The mean lies within
+1.34 mV of the input from -0.8 FS to +0.8 FS, and the worst
+error over the whole range is +1.34 mV at -0.70 FS.
+
+4. The flash in the loop
+------------------------
+
+The worst model SNDR of the runs above came at ff_hot, seed 15, where the
+block simulations put the threshold scale at 1.018 and the latch offsets at
+-82 -59 +105 -78 -36 +1 -75 mV in loop units (D0 to D6). The model was run there again with
+the flash made ideal in part. The DC error is the worst 256-code mean
+against the 33 DC inputs of the model bench.
+
+============================================  =========  ===================
+Flash in the model                            SNDR (dB)  Worst DC error (mV)
+============================================  =========  ===================
+measured thresholds and offsets               80.11      5.36 at +0.70 FS
+ideal thresholds (scale 1), measured offsets  80.18      5.58 at +0.00 FS
+measured scale, offsets 0                     80.56      4.69 at -0.20 FS
+ideal thresholds and offsets                  80.43      4.69 at -0.20 FS
+============================================  =========  ===================
+
+The gap between the model's 256-code mean and the transistors' in whole
+runs (schematic, commit 8aabc60) reads as follows, in % FS, for the same
+four flashes. The whole runs are those of the modulator bench at the corner
+points, and the model takes the reference difference at the pins of each.
+
+================  ========  ================  =============  ===========
+Point             Measured  Ideal thresholds  Ideal offsets  Ideal flash
+================  ========  ================  =============  ===========
+ff_hot, -0.5 FS   0.112     0.112             0.112          0.112
+ff_hot, 0.0 FS    0.112     0.112             0.112          0.112
+ff_hot, 0.5 FS    0.000     0.112             0.000          0.000
+ss_cold, -0.5 FS  0.112     0.000             0.112          0.000
+ss_cold, 0.0 FS   0.000     0.000             0.000          0.000
+ss_cold, 0.5 FS   0.000     0.000             0.000          0.000
+ss_hot, -0.5 FS   0.000     0.000             0.000          0.112
+ss_hot, 0.0 FS    0.000     0.000             0.000          0.000
+ss_hot, 0.5 FS    0.000     0.112             0.112          0.112
+tt, -0.5 FS       0.000     0.112             0.000          0.112
+tt, 0.0 FS        0.000     0.000             0.000          0.000
+tt, 0.5 FS        0.112     0.112             0.112          0.112
+================  ========  ================  =============  ===========
+
+5. Model against a transistor-level sine
+----------------------------------------
+
+Not run yet.
+
+6. What the runs show
+---------------------
+
+This section is written by hand from the runs of Sections 2 to 4: the model
+bench in the CI run of commit 8aabc60 (the mismatch samples and tt), and
+``signoff sim`` runs of the model bench with ``MODEL_FLASH_MEMORY=1`` at
+ff_hot, ss_cold and ss_hot without mismatch on the same commit, run one
+corner at a time on a lightly loaded machine, which is why their CPU time
+is lower.
+
+The flash does not set the worst sample. At ff_hot, seed 15 the model reads
+80.1 dB with the flash as measured and 80.4 dB with an ideal one. Taking
+out OTA1's flicker term alone gives 84.2 dB, and making any other single
+parameter ideal gives 81.2 dB at most (OTA1's white noise). That sample's
+flicker term is 66.5 uVrms, four times that of most samples, and comes from
+the bias generator through the sample's mismatch (design notes, 8.6). Over
+the 78 samples with a figure an ideal flash gains 0.1 dB to 6.1 dB, most at
+ss_cold and ss_hot, where the thresholds lie 1.31 and 1.19 times ideal at
+the flash bench, and the worst of them still read 80.8 dB and 80.3 dB.
+
+So, in the model, neither the threshold scale nor the latch offsets take
+the loop under the 78 dB of the sndr row at any corner or sample that gave
+a figure, the worst 256-code DC error stays at 6.0 mV or less (1 % FS is
+10 mV), and the gap to the transistors' means is one code count in 256 or
+none at every point, with the flash measured or made ideal. The model calls
+for no change of the flash and no larger adder for these rows.
+
+The model's flash parameters come from the flash block simulation, whose
+sum sits at 0.9 V. In the loop the sum's common mode moves with the corner,
+and at ff_hot the thresholds that the loop sees lie 13.8 % to 16.3 % inside
+their taps (threshold_error_pct) where the flash run gives a scale of
+0.987. With the scale set to 0.84 to 0.86 the model makes the eight-period
+cycles of the ff_hot whole runs and their steps of three codes, and reads
+84.2 dB to 84.4 dB against 84.6 dB (seed 0), so the narrowing costs no
+SNDR; the model at the flash run's own scale does not make those cycles,
+which stands on the list of open items (model-flash-cm). At tt the model
+with its own parameters makes the transistors' codes period for period
+after reset for 20 to 50 periods, and the same number of three-code steps
+(Whole-circuit runs, Section 3.3; design notes, 8.5).

@@ -45,29 +45,29 @@ code modulo 7 at every LCLK edge.
 ----------
 
 The runs below are schematic runs. The first table comes from the CI run of
-commit 7e703bc (``signoff run signoff/macrosigma.toml`` on 8 cores), the
-second from ``make modulator-fs02`` on the same commit.
+commit 8aabc60 (``.ci/run`` on a clean clone, 8 cores), the second from
+``make modulator-fs02`` on commit 7e703bc, an earlier circuit, which has
+not been run again since.
 
 The CI run gave the following, worst over the three inputs (-0.5, 0 and
-+0.5 FS) at each point.
++0.5 FS) at each point, with power_mw over its range.
 
-==================== ============== =========== ================ ==========
-Point                mean_error_pct power_mw    dwa_errors       cpu_s
-==================== ============== =========== ================ ==========
-tt                   0.22           1.78        0                852 to 870
-ss_cold              0.00           1.06        0                902 to 948
-ss_hot               0.11           1.66        0                847 to 920
-ff_hot               0.22           2.92        28 (0 FS)        1001 to 1023
-tt, 5 samples        0.78           1.68 to 1.76 38, 222 (sample 2) 911 to 957
-ss_cold, +0.5 FS,    0.11           1.06        0                1077, 1128
-0.8 V and 1.0 V
+==================== ============== ============ =============== ========== ============
+Point                mean_error_pct power_mw     decision_errors dwa_errors cpu_s
+==================== ============== ============ =============== ========== ============
+tt                   0.00           2.21         0               0          1006 to 1030
+ss_cold              0.11           1.29         1 (+0.5 FS)     0          1015 to 1028
+ss_hot               0.00           2.07 to 2.08 0               0          931 to 953
+ff_hot               0.11           3.61         0               0          968 to 998
+tt, 5 samples        0.45           2.09 to 2.17 0               0          967 to 1080
+ss_cold, +0.5 FS,    0.11           1.29         28 (0.8 V),     0          701, 708
+0.8 V and 1.0 V                                  1 (1.0 V)
 input common mode
-==================== ============== =========== ================ ==========
+==================== ============== ============ =============== ========== ============
 
-The DWA errors at ff_hot and in mismatch sample 2 are each one pointer slip,
-after which every period counts. The row dwa_in_circuit covers tt and
-ss_cold, where the check reads 0. The slips are open and described in the
-design notes.
+Every run read dwa_errors = 0. The decision error at ss_cold is the one after
+reset of design notes, 5.13, and the 28 at 0.8 V input common mode stand on
+the list of open items (decisions-input-cm).
 
 ``make modulator-fs02`` gave the following at 0.9 V input common mode.
 
@@ -80,9 +80,9 @@ ss_cold    -0.2 FS   0.20           2.7930    0
 ss_cold    +0.2 FS   0.02           4.1992    0
 ========== ========= ============== ========= ==========
 
-In the CI run the ladder drew 16.1 uA (ss_hot) to 21.6 uA (ff_hot), within
-the 30 uA of the plan, and the reference difference at the pins lay 0.52 mV
-to 0.61 mV below 1.0 V. The figure is read from the bottom resistor of the
+In the CI run of commit 8aabc60 the ladder drew 17.3 uA (ss_hot) to 22.3 uA
+(ff_hot), within the 30 uA of the plan, and the reference difference at the
+pins lay 0.48 mV to 0.59 mV below 1.0 V. The figure is read from the bottom resistor of the
 ladder, which also carries the VCMI tap's switched load.
 
 3. Simulation time
@@ -202,6 +202,29 @@ In the CI run of commit b9186a0 (with the non-overlap delay of design notes,
 first periods after reset read 5 7 1 7 7 6 4 5, where the 1 is the decision
 error of design notes, 5.13, and the counted codes hold no such step. A tt
 run took 1258 s to 1282 s and every run 1189 s to 1417 s.
+
+In the CI run of commit 8aabc60 (the DAC drive in the logic, the 92-device
+clock generator) the tt codes hold 2 steps of three codes or more at +0.5 FS
+(4 7 4) and 4 at -0.5 FS (3 0 3), and none at 0 FS, with no decision error.
+The model, run from reset at the same inputs with the parameters that its
+block simulations gave at tt (make model-levels, same commit), holds 2, 4
+and 0, and its codes equal the transistors' for the first 28, 20 and 50
+periods after reset, so these steps are the loop's own at these inputs
+(design notes, 8.5). At ff_hot the transistor codes run on eight-period
+cycles with steps of three codes or more, 35 at 0 FS (3 5 2 4 4 2 5), 44 at
++0.5 FS (4 7 3 7 5 5 5 6) and 71 at -0.5 FS (3 0 4 0 2 2 2 1), with no
+decision error. The model at the flash bench's threshold scale for ff_hot
+(0.987) holds 0, 12 to 20 and 12 to 24 such steps over four seeds; with the
+scale set to 0.84 to 0.86, where threshold_error_pct puts the thresholds
+that the loop sees (13.8 % to 16.3 % narrow), it holds 21 to 26, 61 to 87
+and 70 to 95, makes the same cycles, and its SNDR at -3 dBFS stays at 84.2
+dB to 84.4 dB against 84.6 dB (seed 0 in each). So the ff_hot cycles come from the narrowed
+thresholds and cost the model no SNDR; the flash bench, whose sum sits at
+0.9 V, does not see that narrowing (Behavioural model, Section 4). At
+ss_cold the first periods after reset read 5 7 1 7 7 6 4 5 at +0.5 FS, where
+the 1 is the decision error of design notes, 5.13, and 4 2 6 0 7 2 3 4 at
+0 FS. The codes were sampled from the runs' digital.txt 55 ns into each
+period, as the bench samples them.
 
 3.4 Phase timing and latch pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -627,3 +650,39 @@ the deck keeps the default. About a quarter of the ss_cold threshold spread
 that the whole runs read is therefore numerical, and the rest (thresholds
 about 1.3 times their taps) agrees with the model's flash run at the same
 corner (threshold scale 1.31).
+
+3.10 Budget of a CI run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's budget (Section 10.1 of the plan) against the CI run of commit
+8aabc60: ``.ci/run`` on a clean clone with an empty HOME, ``make check`` on
+8 cores, with one transistor-level sine run (Behavioural model, Section 5)
+at the lowest priority beside it. CPU figures are those that the benches
+print: the ngspice transient of each whole run (cpu_s), the model bench's
+run_cpu_s, and the modulator bench's model_block_cpu_s and model_cpu_s. The
+last row is what ``make check`` printed for the whole configuration.
+
+============================================ ===== =================================== ===================================== ============
+Item                                         Runs  Budget, CPU-s a run                 CI, CPU-s a run                       CI, in all
+============================================ ===== =================================== ===================================== ============
+whole runs (schematic, no extracted layout)  29    850 at tt, 1000 worst (aim 600)     1006 to 1030 at tt, 701 to 1080 all   28,718
+model bench (sndr, 20 samples at 4 corners)  80    60 (aim 30)                         53 to 104 (78 runs with a figure)     5,630
+model bench at tt (sndr_typical)             1     60 (aim 30)                         35                                    35
+model inside the modulator bench             12    60                                  48 to 61                              657
+block benches, faults, set-up and tools      --    5,000 with the crossed corners      --                                    2,703
+crossed corners (signoff/crossed.toml)       --    (in the row above)                  --                                    786
+first integrator's layout and its fault      2     600                                 not built                             --
+logic bench, reset test, flow and fault      4     300                                 not built                             --
+total                                        --    38,900                              --                                    38,529
+============================================ ===== =================================== ===================================== ============
+
+signoff/macrosigma.toml took 5961 s wall and 37,743 CPU-s, and
+signoff/crossed.toml 1079 s wall and 786 CPU-s beside it; the whole of
+``.ci/run`` took about 100 minutes. The two whole runs at 0.8 V and 1.0 V
+input common mode ran last, with fewer jobs beside them, and took 701 s and
+708 s at the same iteration count as the others (348,961 to 353,894 at
+ss_cold), and the model bench at tt took 35 s there against 53 s to 77 s for
+the tt samples on a full machine: a run's CPU time rises by about 40 % when
+all 8 cores are busy. A tt whole run is over its budget of 850 CPU-s, so the
+run cost stays on the list of open items. The CI run that landed the same
+commit took 5478 s.

@@ -55,68 +55,86 @@ The table lists them.
 ## 2. Results
 
 Every figure below comes from the schematic netlists (no layout is extracted
-yet). "CI" in the Run column is the clean-clone run of `.ci/run` on commit
-b9186a0 (`make check`, 8 cores), which ended SIGNOFF OPEN for
-signoff/macrosigma.toml (every failing item on signoff/pending, both planted
-faults caught) and SIGNOFF PASS for signoff/crossed.toml ("crossed"). It
-took 106 minutes for macrosigma (41,200 CPU seconds), 3 for crossed (1,260
-CPU seconds) and 110 minutes in all. Worst means the worst value over the
-corners and points that the row names.
+yet), and the sndr rows from the behavioural model with the parameters that
+its block simulations of the same netlists gave. "CI" in the Run column is
+the clean-clone run of `.ci/run` on commit 8aabc60 (`make check`, 8 cores),
+which ended SIGNOFF OPEN for signoff/macrosigma.toml (27 of 34 rows met,
+every failing row on signoff/pending, all three planted faults caught) and
+SIGNOFF PASS for signoff/crossed.toml ("crossed"). signoff/macrosigma.toml
+took 5961 s wall (37,743 CPU seconds), signoff/crossed.toml 1079 s beside
+it, and the whole run about 100 minutes. Worst means the worst value over
+the corners, points and samples that the row names.
 
 The specification's rows stand as follows.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.00 % FS | tt, every input | CI | met |
-| dc_mean: every corner | 1 % FS | 0.22 % FS | ff_hot, 0 FS | CI | met |
-| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.45 % FS | sample 1, -0.5 FS | CI | met |
-| power at tt, 1.8 V, 27 C | 4 mW | 2.22 mW | tt, 0 FS | CI | met |
+| dc_mean: every corner | 1 % FS | 0.11 % FS | ss_cold, -0.5 FS | CI | met |
+| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.45 % FS | sample 1, +0.5 FS | CI | met |
+| power at tt, 1.8 V, 27 C | 4 mW | 2.21 mW | tt, 0 FS | CI | met |
 | noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.8 uVrms | ff_hot | CI | met (stretch 35 met) |
-| settling of integrator 1 to 0.1 % | 20 ns | 13.2 ns | ss_cold | CI | met (layout row open) |
+| settling of integrator 1 to 0.1 % | 20 ns | 13.0 ns | ss_cold | CI | met (layout row open) |
 | phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 72.0 / 88.2 deg | ss_cold | CI | met |
 | phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | CI | met |
 | startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | CI | met |
-| sndr: model, worst of 20 seeds | 78 dB | | | model not built | open |
-| model_agreement | 0.5 % FS | | | model not built | open |
+| sndr: model at -3 dBFS, worst of 20 samples at each corner | 78 dB | 80.1 dB | ff_hot, sample 15 | CI (model) | open: 2 of 80 samples gave no figure |
+| model_agreement: model against transistors, 256-code mean | 0.5 % FS | 0.11 % FS | tt, +0.5 FS | CI (model and schematic) | met |
 | dwa_bench, dwa_reset, dwa_slack_slow, dwa_slack_fast, dwa_route | | | | not built | open |
 
 The project's own rows hold the following.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 1 | ss_cold, -0.5 and +0.5 FS, fourth period after reset | CI | not met, open (0 at the other ten points) |
+| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 1 | ss_cold, +0.5 FS, fourth period after reset | CI | not met, open (0 at the other eleven points) |
 | decisions_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
-| dwa_in_circuit: periods with a wrong DWA selection, every corner | 0 | 0 | every point | CI | met |
+| dwa_in_circuit: periods with a wrong DWA selection or drive, every corner | 0 | 0 | every point | CI | met |
 | dwa_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
-| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.5 ns | ss_cold, 1.0 V | CI | met |
+| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.3 ns | ss_cold, 1.0 V | CI | met |
 | phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | CI | met |
-| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 0.8 V | CI | met |
+| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 1.0 V | CI | met |
 | clock_nonoverlap_12 / clock_nonoverlap_21 (check bench) | 0.5 ns | 1.16 / 1.17 ns | ff_hot | CI | met |
 | clock_nonoverlap_12_in_circuit / clock_nonoverlap_21_in_circuit (whole runs) | 0.5 ns | 0.76 / 0.77 ns | ff_hot | CI | met |
 | strobe_lead: strobe rising before P1 falls | 1.5 ns | 1.91 ns | ff_hot | CI | met |
-| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.9 ns, 66.1 / 85.8 deg, 2.97 %, 1.07 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / ff_cold_rc_high, ff_hot_1v7 | crossed | met (SIGNOFF PASS) |
+| drive_release_in_circuit / drive_onset_in_circuit: the logic's reference switch drive against P1 | 0.5 ns | 0.65 / 0.86 ns | ff_hot | CI | met |
+| sndr_typical: model at -3 dBFS, tt | 78 dB | 85.2 dB | tt | CI (model) | met |
+| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.8 ns, 66.1 / 89.1 deg, 2.97 %, 1.07 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / fs_cold, ff_cold_rc_high, ff_hot_1v7 | crossed | met (SIGNOFF PASS) |
 
-A whole-circuit run of 272 periods took 1189 to 1417 CPU seconds in the CI
-run (tt 1258 s to 1282 s), with the deck's set-up (xtrtol 3 and device
-bypass), against the plan's budget of 7 CPU minutes (420 s, with 4 the
-aim) and the 600 s aimed at for tt, so the budget is not met. Whole-circuit runs, Section 3, says what was tried. A clock generator of 58 devices cut a tt run by about a tenth at the same load but changed the code sequences at tt, and was not kept (Section 3.7). Against
-ngspice's own set-up (xtrtol 1, no bypass) the deck's matched at tt, 0 FS
-and ss_hot, +0.5 FS, and its mean at ff_hot, 0 FS differed by one code
-count in 256 (0.11 % FS, over the 0.05 % FS allowed), on the circuit of
-commit 3be3cfa (Modulator set-up against ngspice's own choice).
+A whole-circuit run of 272 periods took 1006 to 1030 CPU seconds at tt in
+the CI run and 701 to 1080 s in all, with the deck's set-up (xtrtol 3 and
+device bypass), against the plan's budget of 850 s at tt and 1000 s at the
+worst point, so the run cost stays on the list of open items. The DAC's
+gating moved into the DWA logic, which saved 15 % to 23 % of the CPU of
+short runs; leaner clock generators were measured and not kept
+(Whole-circuit runs, Sections 3.7, 3.8 and 3.10). A run's CPU time rises by
+about 40 % when all 8 cores are busy. Against ngspice's own set-up (xtrtol
+1, no bypass) the deck's matched at tt, 0 FS and ss_hot, +0.5 FS, and its
+mean at ff_hot, 0 FS differed by one code count in 256 (0.11 % FS, over the
+0.05 % FS allowed), on the circuit of commit 3be3cfa (Modulator set-up
+against ngspice's own choice).
+
+The model bench took 53 to 104 CPU seconds a run on a full machine and 35 s
+at tt on a nearly idle one, against the plan's 60 s, so its cost is on the
+same list. With the tt parameters of its block simulations the model gives
+a peak SNDR of 86.6 dB at -1 dBFS and a dynamic range of about 89 dB
+(`make model-levels`, Behavioural model, Section 3). The worst mismatch
+sample, 80.1 dB at ff_hot, is set by flicker noise of the bias generator
+that the sample's mismatch turns differential at OTA1 (design notes, 8.6).
 
 The modulator bench also prints threshold_error_pct, a lower bound on how
 far the thresholds that the loop sees lie from their taps. In the CI run it
-read 2.6 % to 3.8 % at tt, 14 % to 16 % at ff_hot (narrow), 15 % to 17 % at
-ss_hot, 46 % at ss_cold (wide), 57 % at ss_cold with 0.8 V input common
-mode, and up to 19 % in the mismatch samples. At the flash bench, whose sum
-sits at 0.9 V, the thresholds lie 0.97 to 1.54 times their ideal values over
-the locked and crossed corners (Adder and flash quantizer, Sections 3, 6 and
-8), so the flash's thresholds stand on the list of open items. The run at
-ss_cold, +0.5 FS and 0.8 V input common mode, which the row
-dc_mean_input_cm judges on its mean only, read 30 decisions two codes off
-the sum (1 at 1.0 V). No row holds decisions at those points yet, and they
-stand on the same list.
+read 2.8 % to 3.7 % at tt, 13.8 % to 16.3 % at ff_hot (narrow), 16.3 % to
+17.7 % at ss_hot, 45 % at ss_cold (wide) and up to 40 % in the mismatch
+samples. At the flash bench, whose sum sits at 0.9 V, the thresholds lie
+0.97 to 1.54 times their ideal values over the locked and crossed corners
+(Adder and flash quantizer, Sections 3, 6 and 8), so the flash's thresholds
+stand on the list of open items. At ff_hot the loop runs on eight-period
+cycles with steps of three codes; the model makes the same cycles with its
+thresholds 14 % to 16 % narrow and loses no SNDR by them (Whole-circuit
+runs, Section 3.3). The run at ss_cold, +0.5 FS and 0.8 V input common
+mode, which the row dc_mean_input_cm judges on its mean only, read 28
+decisions two codes off the sum (1 at 1.0 V). No row holds decisions at
+those points yet, and they stand on the same list.
 
 ## 3. Getting started
 
