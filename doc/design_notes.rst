@@ -587,3 +587,15 @@ given.
     corners without mismatch, where it reads 28.8 uVrms at worst. Not mended
     yet: a filter on the bias lines into OTA1, or bias devices of lower
     flicker, would take it out. It stands on the list of open items.
+
+8.7 The transistors make a third harmonic that the model lacks.
+    The 2,048-period sine run at tt (-3 dBFS, 23.4 kHz, commit 8aabc60)
+    read 75.6 dB against the model's 86.5 dB on the same input. The whole
+    gap is a third harmonic at -75.8 dBc; the other in-band bins agree to
+    0.2 dB. Integrator 1 alone, run with its input held at each DAC level
+    and the matching units selected, so that its output stays put, shows an
+    odd input-referred error of up to 0.196 mV a period whose cubic term
+    gives -75.5 dBc. Input switches four times wider gave -77.8 dBc with an
+    error of another shape, so they are part of the cause but not all of
+    it. Not mended yet: the cause in integrator 1 is still to be traced, and
+    the model still needs a term for it, measured by the same kind of run.

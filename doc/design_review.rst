@@ -272,7 +272,9 @@ The table lists every finding with its coverage.
        (Behavioural model, Sections 2 and 4).
      - run, met in the model: 80.1 dB to 85.7 dB in 78 of 80 samples
        and 85.2 dB at tt in the CI run of commit 8aabc60; two samples gave
-       no figure, open (sndr)
+       no figure, open (sndr);
+       one transistor-level sine at tt reads 75.6 dB, open
+       (sine-distortion)
    * - R4-3
      - Block simulations that cost what the block benches do (about 55 CPU-s
        each) would put a model run at 220 CPU-s and the sndr rows alone at

@@ -173,7 +173,23 @@ tt, 0.5 FS        0.112     0.112             0.112          0.112
 5. Model against a transistor-level sine
 ----------------------------------------
 
-Not run yet.
+The whole modulator ran at tt as a plain ngspice run of the modulator
+deck with its DC input replaced by a differential sine of -3 dBFS at
+23.44 kHz (3 cycles in 2048 periods), on the schematic
+netlists of commit 8aabc60, and took 7000 CPU s. The model ran from the
+same reset on the same input, sampled at the end of P1, with the parameters of
+its block simulations at the same corner. Both SNDR figures use a Hann window
+over the 2048 counted periods and the 16 bins of the 125 kHz band, so
+the noise estimate rests on few bins.
+
+===========  =========
+Run          SNDR (dB)
+===========  =========
+transistors  75.6
+model        86.5
+===========  =========
+
+The two code sequences agree in 1077 of the 2048 counted periods.
 
 6. What the runs show
 ---------------------
@@ -214,3 +230,22 @@ which stands on the list of open items (model-flash-cm). At tt the model
 with its own parameters makes the transistors' codes period for period
 after reset for 20 to 50 periods, and the same number of three-code steps
 (Whole-circuit runs, Section 3.3; design notes, 8.5).
+
+The transistor-level sine of Section 5 reads 75.6 dB against the model's
+86.5 dB. Its spectrum holds a third harmonic at -75.8 dBc (bins 8 to 10,
+around bin 9), where the model's holds -90.6 dBc. Without those three bins
+the two read 88.4 dB and 88.6 dB, so their noise agrees and the gap is this
+harmonic alone, for which the model has no term. Integrator 1 on its own
+makes it. The model bench's integrator deck at tt was run as plain ngspice
+runs with the input held at each of the six DAC levels from -5/7 FS to
++5/7 FS and the matching units selected in every period, so that the
+output stays put, at a reltol of 1e-5. The output then moved by an
+input-referred error of -0.196 mV to +0.196 mV a period, odd in the input,
+whose cubic term alone makes -75.5 dBc at -3 dBFS. With the input switches
+four times wider the same runs gave -77.8 dBc and an error of another
+shape, so the input switches take part but do not make all of it; the
+cause is not traced further. The DC rows cannot see an error of this size
+(0.02 % FS at 0.5 FS), and the sndr row, which the specification judges on
+the model, does not see it either, while the circuit itself reads 75.6 dB
+at tt and -3 dBFS, under that row's 78 dB. Both stand on the list of open
+items (sine-distortion).

@@ -78,7 +78,7 @@ The specification's rows stand as follows.
 | phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 72.0 / 88.2 deg | ss_cold | CI | met |
 | phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | CI | met |
 | startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | CI | met |
-| sndr: model at -3 dBFS, worst of 20 samples at each corner | 78 dB | 80.1 dB | ff_hot, sample 15 | CI (model) | open: 2 of 80 samples gave no figure |
+| sndr: model at -3 dBFS, worst of 20 samples at each corner | 78 dB | 80.1 dB | ff_hot, sample 15 | CI (model) | open: 2 of 80 samples gave no figure; one transistor-level sine at tt reads 75.6 dB (sine-distortion) |
 | model_agreement: model against transistors, 256-code mean | 0.5 % FS | 0.11 % FS | tt, +0.5 FS | CI (model and schematic) | met |
 | dwa_bench, dwa_reset, dwa_slack_slow, dwa_slack_fast, dwa_route | | | | not built | open |
 
@@ -119,7 +119,13 @@ same list. With the tt parameters of its block simulations the model gives
 a peak SNDR of 86.6 dB at -1 dBFS and a dynamic range of about 89 dB
 (`make model-levels`, Behavioural model, Section 3). The worst mismatch
 sample, 80.1 dB at ff_hot, is set by flicker noise of the bias generator
-that the sample's mismatch turns differential at OTA1 (design notes, 8.6).
+that the sample's mismatch turns differential at OTA1 (design notes, 8.6). One transistor-level
+sine run at tt (-3 dBFS, 2,048 periods, `make model-sine`) reads 75.6 dB
+against the model's 86.5 dB on the same input, under the 78 dB of the sndr
+row: the transistors make a third harmonic at -75.8 dBc in integrator 1
+that the model has no term for, and the rest of their in-band noise agrees
+with the model's within 0.2 dB (Behavioural model, Sections 5 and 6; design
+notes, 8.7). It stands on the list of open items (sine-distortion).
 
 The modulator bench also prints threshold_error_pct, a lower bound on how
 far the thresholds that the loop sees lie from their taps. In the CI run it
