@@ -81,7 +81,8 @@ def main(argv=None):
         raise model_record.RecordError(f"{arguments.model_folder} holds no model run at {arguments.corner}")
     parameters = model_record.parameters(nominal[0])
 
-    # Transistors
+    # Transistors; the commit is read before the run, which takes hours
+    commit = flash_offset.revision()
     signal_bin = spectrum.coherent_bin(FREQUENCY, arguments.periods)
     text, frequency, amplitude = sine_deck(arguments.corner, arguments.periods, signal_bin)
     WORK.mkdir(parents=True, exist_ok=True)
@@ -108,7 +109,7 @@ def main(argv=None):
 The whole modulator ran at {arguments.corner} as a plain ngspice run of the modulator
 deck with its DC input replaced by a differential sine of {DBFS:.0f} dBFS at
 {frequency / 1e3:.2f} kHz ({signal_bin} cycles in {arguments.periods} periods), on the schematic
-netlists of commit {flash_offset.revision()}, and took {cpu:.0f} CPU s. The model ran from the
+netlists of commit {commit}, and took {cpu:.0f} CPU s. The model ran from the
 same reset on the same input, sampled at the end of P1, with the parameters of
 its block simulations at the same corner. Both SNDR figures use a Hann window
 over the {arguments.periods} counted periods and the {band} bins of the 125 kHz band, so

@@ -219,17 +219,12 @@ none at every point, with the flash measured or made ideal. The model calls
 for no change of the flash and no larger adder for these rows.
 
 The model's flash parameters come from the flash block simulation, whose
-sum sits at 0.9 V. In the loop the sum's common mode moves with the corner,
-and at ff_hot the thresholds that the loop sees lie 13.8 % to 16.3 % inside
-their taps (threshold_error_pct) where the flash run gives a scale of
-0.987. With the scale set to 0.84 to 0.86 the model makes the eight-period
-cycles of the ff_hot whole runs and their steps of three codes, and reads
-84.2 dB to 84.4 dB against 84.6 dB (seed 0), so the narrowing costs no
-SNDR; the model at the flash run's own scale does not make those cycles,
-which stands on the list of open items (model-flash-cm). At tt the model
-with its own parameters makes the transistors' codes period for period
-after reset for 20 to 50 periods, and the same number of three-code steps
-(Whole-circuit runs, Section 3.3; design notes, 8.5).
+sum sits at 0.9 V, so they miss the narrower thresholds that the loop sees
+at ff_hot; with its threshold scale set where the loop's lie, the model
+makes the ff_hot code cycles and loses no SNDR by them, and at tt it makes
+the transistors' codes after reset and their three-code steps
+(Whole-circuit runs, Section 3.3; design notes, 8.5). The first stands on
+the list of open items (model-flash-cm).
 
 The transistor-level sine of Section 5 reads 75.6 dB against the model's
 86.5 dB. Its spectrum holds a third harmonic at -75.8 dBc (bins 8 to 10,

@@ -659,8 +659,11 @@ The plan's budget (Section 10.1 of the plan) against the CI run of commit
 8 cores, with one transistor-level sine run (Behavioural model, Section 5)
 at the lowest priority beside it. CPU figures are those that the benches
 print: the ngspice transient of each whole run (cpu_s), the model bench's
-run_cpu_s, and the modulator bench's model_block_cpu_s and model_cpu_s. The
-last row is what ``make check`` printed for the whole configuration.
+run_cpu_s, and the modulator bench's model_block_cpu_s and model_cpu_s.
+The row of block benches is the rest of the CPU time that ``make check``
+printed for signoff/macrosigma.toml once those are taken away, and the
+crossed corners' row is what it printed for signoff/crossed.toml, so the
+total is the sum of the two configurations.
 
 ============================================ ===== =================================== ===================================== ============
 Item                                         Runs  Budget, CPU-s a run                 CI, CPU-s a run                       CI, in all
