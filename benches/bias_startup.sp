@@ -76,7 +76,16 @@ XTP_H kp_h vbp_h vdd_held vdd_held sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0
 .tran 10n {t_stop} 0 50n
 
 .control
+* Branches of the bias, core first, each named by the device that carries it.
+* The loads above see only VBN and VBP; a branch such as the VBPC sink can
+* drift while they hold.
+set branch_names   = ( core_diode                   core_source                  vbn                          vbp                          vbnc                         vbpc )
+set branch_devices = ( xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp5.msky130_fd_pr__pfet_01v8 xmn6.msky130_fd_pr__nfet_01v8 xmp7.msky130_fd_pr__pfet_01v8 xmn8.msky130_fd_pr__nfet_01v8 )
+
 save i(vsn_r) i(vsp_r) i(vcn_r) i(vcp_r) i(vsn_h) i(vsp_h) i(vcn_h) i(vcp_h) kn_h kp_h vdd_held i(viheld)
+foreach device $branch_devices
+  save @m.xramp.{$device}[id] @m.xheld.{$device}[id]
+end
 run
 
 * final values from the held copy
@@ -108,8 +117,39 @@ let error_nc = 100*max(abs(nc_max - nc_final), abs(nc_min - nc_final))/nc_final
 let error_pc = 100*max(abs(pc_max - pc_final), abs(pc_min - pc_final))/pc_final
 let error = max(max(error_n, error_p), max(error_nc, error_pc))
 
-* a reference below half its design value counts as not started
+* branch currents, ramped copy against the held copy
+let branch_error = 0
 let floor = 5e-6
+let k = 1
+foreach device $branch_devices
+  set name = $branch_names[$&k]
+  meas tran b_final find @m.xheld.{$device}[id] at=$&t_final
+  meas tran b_check find @m.xramp.{$device}[id] at=$&t_check
+  meas tran b_max max @m.xramp.{$device}[id] from=$&t_check to=$&t_stop
+  meas tran b_min min @m.xramp.{$device}[id] from=$&t_check to=$&t_stop
+  let b_error = 100*max(abs(b_max - b_final), abs(b_min - b_final))/abs(b_final)
+  if abs(b_final) < floor
+    let b_error = 100
+  end
+  if abs(b_check) < floor
+    let b_error = 100
+  end
+  if b_error > 100
+    let b_error = 100
+  end
+  let b_final_ua = 1e6*abs(b_final)
+  let b_check_ua = 1e6*abs(b_check)
+  echo "{$name}_held_ua = $&b_final_ua"
+  echo "{$name}_ramp_ua = $&b_check_ua"
+  echo "{$name}_error_pct = $&b_error"
+  if b_error > branch_error
+    let branch_error = b_error
+  end
+  let k = k + 1
+end
+let error = max(error, branch_error)
+
+* a reference below half its design value counts as not started
 if n_final < floor
   let error = 100
 end
@@ -140,6 +180,7 @@ echo "vbp_ref_ramp_ua = $&vbp_ref_ramp_ua"
 echo "sink_drain_v = $&sink_drain_v"
 echo "source_drop_v = $&source_drop_v"
 echo "bias_power_uw = $&bias_power_uw"
+echo "branch_error_pct = $&branch_error"
 echo "current_error_pct = $&error"
 .endc
 
