@@ -76,11 +76,11 @@ XTP_H kp_h vbp_h vdd_held vdd_held sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0
 .tran 10n {t_stop} 0 50n
 
 .control
-* Branches of the bias, core first, each named by the device that carries it.
-* The loads above see only VBN and VBP; a branch such as the VBPC sink can
-* drift while they hold.
-set branch_names   = ( core_diode                   core_source                  vbn                          vbp                          vbnc                         vbpc )
-set branch_devices = ( xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp5.msky130_fd_pr__pfet_01v8 xmn6.msky130_fd_pr__nfet_01v8 xmp7.msky130_fd_pr__pfet_01v8 xmn8.msky130_fd_pr__nfet_01v8 )
+* Branches of the bias, core first, each read at the device that carries it.
+* Every load above carries a current that VBN or VBP sets, so a branch such
+* as the VBPC sink can drift while the loads hold.
+set branch_names   = ( core_diode                   core_source                  vbn                          vbp                          vbnc                         vbpc_reference               vbpc )
+set branch_devices = ( xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp5.msky130_fd_pr__pfet_01v8 xmn6.msky130_fd_pr__nfet_01v8 xmp7.msky130_fd_pr__pfet_01v8 xmn9.msky130_fd_pr__nfet_01v8 xmn8.msky130_fd_pr__nfet_01v8 )
 
 save i(vsn_r) i(vsp_r) i(vcn_r) i(vcp_r) i(vsn_h) i(vsp_h) i(vcn_h) i(vcp_h) kn_h kp_h vdd_held i(viheld)
 foreach device $branch_devices

@@ -49,13 +49,19 @@ XMPB VBP   VBP   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=
 XMP7 VBNC  pcore VDD    VDD sky130_fd_pr__pfet_01v8 W=20  L=2   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1
 XMNC VBNC  VBNC  nshift VSS sky130_fd_pr__nfet_01v8 W=1   L=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1  $ replica cascode, bulk at VSS as in the users
 XRNC nshift VSS  VSS        sky130_fd_pr__res_high_po W=1 L=75 mult=1                                            $ 0.25 V at tt
-XMN8 VBPC  ncore VSS    VSS sky130_fd_pr__nfet_01v8 W=4   L=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=1
+
+* VBPC sits only 0.12 V to 0.43 V above VSS and follows VDD, so its sink
+* mirrors a wide diode of its own, whose Vdsat is 0.11 V or less.
+XMP9 nsink pcore VDD    VDD sky130_fd_pr__pfet_01v8 W=20  L=2   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1
+XMN9 nsink nsink VSS    VSS sky130_fd_pr__nfet_01v8 W=64  L=4   nf=2 ad=9.28  as=18.56 pd=64.58 ps=129.16 mult=1  $ W/L = 16 for a low Vdsat
+XMN8 VBPC  nsink VSS    VSS sky130_fd_pr__nfet_01v8 W=64  L=4   nf=2 ad=9.28  as=18.56 pd=64.58 ps=129.16 mult=1  $ L = 4 for output resistance at low Vds
 XMPC VBPC  VBPC  pshift VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  mult=1  $ replica cascode, bulk at VDD as in the users
-XRPC VDD   pshift VSS       sky130_fd_pr__res_high_po W=1 L=105 mult=1                                           $ 0.32 V at tt, 60 mV or more over Vdsat at ss_cold
+XRPC VDD   pshift VSS       sky130_fd_pr__res_high_po W=1 L=88 mult=1                                            $ 0.28 V at tt, top sources at ss_cold against OTA2 cascodes at ff, 1.7 V, 85 C
 
 * wire estimate
 CWNS nshift VSS 2f
 CWPS pshift VSS 2f
+CWSK nsink  VSS 2f
 
 * ----------------------------------------------------------------------------
 * Decoupling
