@@ -35,6 +35,25 @@ given.
     The supply is only at 1.795 V at the check time, and the L = 1 um core
     followed it. Core and mirror lengths went to 2 um, which gives 2.5 %.
 
+2.3 The VBPC branch lost 7.8 % of its current on the 100 us ramp at ff_hot.
+    Its sink XMN8, a 1:1 mirror of ncore (W = 4 um, L = 2 um), has VBPC
+    for its drain, and VBPC sat at 0.25 V against a Vdsat of 0.25 V at
+    1.9 V and 0.20 V at the check, so the branch carried 12.69 uA there
+    against 13.77 uA at full supply. The start-up bench read only loads
+    whose currents VBN and VBP set, and gave 2.47 %. It now reads every
+    branch at its device and read 7.83 % before the circuit changed. VBPC
+    cannot rise, because the users' pMOS cascodes need it there and it
+    falls 0.1 V with the supply, so the sink now mirrors a diode of its own
+    at W/L = 16, L = 4 um (Vdsat 0.11 V or less). Sinks at L = 2 um read
+    4.1 % to 5.0 %. Low-Vt cascodes and replica lifted VBPC by 0.5 V but
+    took 80 mV from OTA2's cascode at ff, 1.7 V, 85 C, where the loop bench
+    then read no phase margin. With the branch at its full current, XRPC
+    at L = 93 um left OTA2's P2 loop gain there at 33.99 dB, under the
+    bench's 34 dB, so XRPC went to L = 88 um (34.20 dB). The start-up
+    figure is now 2.33 % at ff_hot, and the top sources keep 32 mV or more
+    over Vdsat at ss_cold (59 mV before, when the starved branch dropped
+    less across XRPC).
+
 3. Integrators
 --------------
 

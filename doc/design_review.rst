@@ -118,7 +118,7 @@ The table lists every finding with its coverage.
        value.
      - startup at every corner and both ramps, and the planted fault
        bias_no_startup.
-     - run in CI: startup at every corner and both ramps (2.47 % worst); the fault bias_no_startup is caught
+     - run in CI: startup and startup_branches at every corner and both ramps (2.33 % worst); the fault bias_no_startup is caught
    * - DR-10
      - An unknown state at the bridges makes the pointer unknown for the
        whole run, and a clock edge through it reaches Icarus twice.
@@ -391,3 +391,10 @@ The table lists every finding with its coverage.
        is placed.
      - The logic flow (open).
      - open: the logic flow is not built
+   * - R6-1
+     - At ff_hot the VBPC sink ran in triode and lost 7.8 % on the 100 us
+       ramp, unseen by the start-up bench.
+     - high
+     - Sink on its own wide diode, L = 4 um.
+     - startup_branches
+     - run: 2.33 % worst

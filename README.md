@@ -62,8 +62,13 @@ which ended SIGNOFF OPEN for signoff/macrosigma.toml (27 of 34 rows met,
 every failing row on signoff/pending, all three planted faults caught) and
 SIGNOFF PASS for signoff/crossed.toml ("crossed"). signoff/macrosigma.toml
 took 5961 s wall (37,743 CPU seconds), signoff/crossed.toml 1079 s beside
-it, and the whole run about 100 minutes. Worst means the worst value over
-the corners, points and samples that the row names.
+it, and the whole run about 100 minutes. Commit fe7f0de then changed the
+bias (its VBPC branch), so the rows of the start-up, step, loop and noise
+benches quote `signoff sim` of those benches at every locked and crossed
+corner on that commit ("bias" in the Run column). The whole-circuit and
+model rows still quote the CI run, on the bias before that change. Worst
+means the worst value over the corners, points and samples that the row
+names.
 
 The specification's rows stand as follows.
 
@@ -73,11 +78,11 @@ The specification's rows stand as follows.
 | dc_mean: every corner | 1 % FS | 0.11 % FS | ss_cold, -0.5 FS | CI | met |
 | dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.45 % FS | sample 1, +0.5 FS | CI | met |
 | power at tt, 1.8 V, 27 C | 4 mW | 2.21 mW | tt, 0 FS | CI | met |
-| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.8 uVrms | ff_hot | CI | met (stretch 35 met) |
-| settling of integrator 1 to 0.1 % | 20 ns | 13.0 ns | ss_cold | CI | met (layout row open) |
-| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 72.0 / 88.2 deg | ss_cold | CI | met |
-| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | CI | met |
-| startup, 1 us and 100 us ramps | 5 % | 2.47 % | ff_hot, 100 us | CI | met |
+| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.7 uVrms | ff_hot | bias | met (stretch 35 met) |
+| settling of integrator 1 to 0.1 % | 20 ns | 13.0 ns | ss_cold | bias | met (layout row open) |
+| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 71.9 / 88.2 deg | ss_cold | bias | met |
+| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | bias | met |
+| startup: every bias branch and load, 1 us and 100 us ramps | 5 % | 2.33 % | ff_hot, 100 us, VBPC branch | bias | met |
 | sndr: model at -3 dBFS, worst of 20 samples at each corner | 78 dB | 80.1 dB | ff_hot, sample 15 | CI (model) | open: 2 of 80 samples gave no figure; one transistor-level sine at tt reads 75.6 dB (sine-distortion) |
 | model_agreement: model against transistors, 256-code mean | 0.5 % FS | 0.11 % FS | tt, +0.5 FS | CI (model and schematic) | met |
 | dwa_bench, dwa_reset, dwa_slack_slow, dwa_slack_fast, dwa_route | | | | not built | open |
@@ -90,15 +95,17 @@ The project's own rows hold the following.
 | decisions_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
 | dwa_in_circuit: periods with a wrong DWA selection or drive, every corner | 0 | 0 | every point | CI | met |
 | dwa_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
-| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.3 ns | ss_cold, 1.0 V | CI | met |
-| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.8 / 87.9 deg | ss_cold | CI | met |
+| startup_branches: the bias branches alone, 1 us and 100 us ramps | 5 % | 2.33 % | ff_hot, 100 us, VBPC branch | bias | met |
+| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.4 ns | ss_cold, 1.0 V | bias | met |
+| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.7 / 88.0 deg | ss_cold | bias | met |
 | dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 1.0 V | CI | met |
 | clock_nonoverlap_12 / clock_nonoverlap_21 (check bench) | 0.5 ns | 1.16 / 1.17 ns | ff_hot | CI | met |
 | clock_nonoverlap_12_in_circuit / clock_nonoverlap_21_in_circuit (whole runs) | 0.5 ns | 0.76 / 0.77 ns | ff_hot | CI | met |
 | strobe_lead: strobe rising before P1 falls | 1.5 ns | 1.91 ns | ff_hot | CI | met |
 | drive_release_in_circuit / drive_onset_in_circuit: the logic's reference switch drive against P1 | 0.5 ns | 0.65 / 0.86 ns | ff_hot | CI | met |
 | sndr_typical: model at -3 dBFS, tt | 78 dB | 85.2 dB | tt | CI (model) | met |
-| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.8 ns, 66.1 / 89.1 deg, 2.97 %, 1.07 ns, 1.57 ns, 28.5 uVrms | fs_cold, ss_cold_rc_low / fs_cold, ff_cold_rc_high, ff_hot_1v7 | crossed | met (SIGNOFF PASS) |
+| crossed corners: settling, margins, start-up, noise | as above | 14.9 ns, 66.1 / 89.1 deg, 2.97 %, 28.6 uVrms | fs_cold, ss_cold_rc_low / fs_cold, ff_cold_rc_high, ff_hot_1v7 | bias | met |
+| crossed corners: non-overlap, strobe ahead of P1 | as above | 1.07 ns, 1.57 ns | ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
 
 A whole-circuit run of 272 periods took 1006 to 1030 CPU seconds at tt in
 the CI run and 701 to 1080 s in all, with the deck's set-up (xtrtol 3 and
