@@ -1,8 +1,9 @@
 * ============================================================================
 * modulator.sp    second-order feedforward modulator, top level
 * ============================================================================
-* The testbench defines the d_cosim model dwa_logic, because its file path
-* belongs to the run folder.
+* The testbench defines the d_cosim model dwa_logic with delay=1e-12,
+* because d_cosim drops output events that fall inside its own delay. Its
+* file path belongs to the run folder.
 
 .include bias.sp
 .include clockgen.sp

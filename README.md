@@ -49,7 +49,7 @@ The table lists them.
 | latch, ladder, flash | circuits/latch.sp, ladder.sp, flash.sp | 3-bit flash quantizer |
 | clockgen | circuits/clockgen.sp | non-overlapping phases, early phases, strobe and logic clock |
 | dwa | rtl/dwa.sv | pointer register and rotation, and the reference switch drive gated by P2, co-simulated through d_cosim |
-| modulator | circuits/modulator.sp | top level, with the d_cosim instance and its bridges |
+| modulator | circuits/modulator.sp | top level, with the d_cosim instance and its bridges. The testbench defines the d_cosim model dwa_logic with delay=1e-12 |
 | model | macrosigma/model.py | period-by-period behavioural model, its parameters from block simulations in benches/model.py |
 
 ## 2. Results
