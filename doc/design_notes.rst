@@ -52,7 +52,10 @@ given.
     bench's 34 dB, so XRPC went to L = 88 um (34.20 dB). The start-up
     figure is now 2.33 % at ff_hot, and the top sources keep 32 mV or more
     over Vdsat at ss_cold (59 mV before, when the starved branch dropped
-    less across XRPC).
+    less across XRPC). Whole runs at ss_cold and ss_hot (+/-0.5 FS) and
+    ff_hot (0 and +0.5 FS) kept their means within 0.23 % FS with no DWA
+    error, and the one decision after reset at ss_cold (5.13) moved from
+    +0.5 FS to -0.5 FS.
 
 3. Integrators
 --------------
