@@ -57,60 +57,56 @@ The table lists them.
 Every figure below comes from the schematic netlists (no layout is extracted
 yet), and the sndr rows from the behavioural model with the parameters that
 its block simulations of the same netlists gave. "CI" in the Run column is
-the clean-clone run of `.ci/run` on commit 8aabc60 (`make check`, 8 cores),
-which ended SIGNOFF OPEN for signoff/macrosigma.toml (27 of 34 rows met,
+the clean-clone run of `.ci/run` on commit d2682f3 (`make check`, 8 cores),
+which ended SIGNOFF OPEN for signoff/macrosigma.toml (28 of 35 rows met,
 every failing row on signoff/pending, all three planted faults caught) and
 SIGNOFF PASS for signoff/crossed.toml ("crossed"). signoff/macrosigma.toml
-took 5961 s wall (37,743 CPU seconds), signoff/crossed.toml 1079 s beside
-it, and the whole run about 100 minutes. Commit fe7f0de then changed the
-bias (its VBPC branch), so the rows of the start-up, step, loop and noise
-benches quote `signoff sim` of those benches at every locked and crossed
-corner on that commit ("bias" in the Run column). The whole-circuit and
-model rows still quote the CI run, on the bias before that change. Worst
-means the worst value over the corners, points and samples that the row
-names.
+took 2071 s wall (14,247 CPU seconds), signoff/crossed.toml 388 s beside
+it, and the whole run 35 minutes. Worst means the worst value over the
+corners, points and samples that the row names.
 
 The specification's rows stand as follows.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.00 % FS | tt, every input | CI | met |
-| dc_mean: every corner | 1 % FS | 0.11 % FS | ss_cold, -0.5 FS | CI | met |
-| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.45 % FS | sample 1, +0.5 FS | CI | met |
-| power at tt, 1.8 V, 27 C | 4 mW | 2.21 mW | tt, 0 FS | CI | met |
-| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.7 uVrms | ff_hot | bias | met (stretch 35 met) |
-| settling of integrator 1 to 0.1 % | 20 ns | 13.0 ns | ss_cold | bias | met (layout row open) |
-| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 71.9 / 88.2 deg | ss_cold | bias | met |
-| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | bias | met |
-| startup: every bias branch and load, 1 us and 100 us ramps | 5 % | 2.33 % | ff_hot, 100 us, VBPC branch | bias | met |
-| sndr: model at -3 dBFS, worst of 20 samples at each corner | 78 dB | 80.1 dB | ff_hot, sample 15 | CI (model) | open: 2 of 80 samples gave no figure; one transistor-level sine at tt reads 75.6 dB (sine-distortion) |
-| model_agreement: model against transistors, 256-code mean | 0.5 % FS | 0.11 % FS | tt, +0.5 FS | CI (model and schematic) | met |
+| dc_mean_tt: mean of 256 codes, tt, inputs -0.5, 0, +0.5 FS | 1 % FS | 0.11 % FS | tt, -0.5 and +0.5 FS | CI | met |
+| dc_mean: every corner | 1 % FS | 0.22 % FS | ff_hot, 0 FS | CI | met |
+| dc_mean_mismatch: 5 samples at tt | 1 % FS | 0.22 % FS | samples 3 and 4 | CI | met |
+| power at tt, 1.8 V, 27 C | 4 mW | 2.22 mW | tt, 0 FS | CI | met |
+| noise: in-band input-referred, estimate from .noise and kT/C | 45 uVrms | 28.7 uVrms | ff_hot | CI | met (stretch 35 met) |
+| settling of integrator 1 to 0.1 % | 20 ns | 13.0 ns | ss_cold | CI | met (layout row open) |
+| phase_margin / cm_phase_margin, integrator 1 | 60 / 45 deg | 71.9 / 88.2 deg | ss_cold | CI | met |
+| phase_margin_2 / cm_phase_margin_2, integrator 2 | 60 / 45 deg | 91.1 / 85.9 deg | ff_hot | CI | met |
+| startup: every bias branch and load, 1 us and 100 us ramps | 5 % | 2.33 % | ff_hot, 100 us, VBPC branch | CI | met |
+| sndr: model at -3 dBFS, worst of 20 samples at each corner | 78 dB | 78.2 dB | ff_hot, sample 11 | CI (model) | open: 2 of 80 samples gave no figure; one transistor-level sine at tt reads 75.6 dB (sine-distortion) |
+| model_agreement: model against transistors, 256-code mean | 0.5 % FS | 0.22 % FS | ff_hot, 0 FS | CI (model and schematic) | met |
 | dwa_bench, dwa_reset, dwa_slack_slow, dwa_slack_fast, dwa_route | | | | not built | open |
 
 The project's own rows hold the following.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 1 | ss_cold, +0.5 FS, fourth period after reset | CI | not met, open (0 at the other eleven points) |
+| decisions_in_circuit: periods two codes or more off the sum at the strobe | 0 | 1 | ss_cold, -0.5 FS, fourth period after reset | CI | not met, open (0 at the other eleven points) |
 | decisions_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
 | dwa_in_circuit: periods with a wrong DWA selection or drive, every corner | 0 | 0 | every point | CI | met |
 | dwa_in_circuit_mismatch | 0 | 0 | every sample | CI | met |
-| startup_branches: the bias branches alone, 1 us and 100 us ramps | 5 % | 2.33 % | ff_hot, 100 us, VBPC branch | bias | met |
-| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.4 ns | ss_cold, 1.0 V | bias | met |
-| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.7 / 88.0 deg | ss_cold | bias | met |
-| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 1.0 V | CI | met |
+| startup_branches: the bias branches alone, 1 us and 100 us ramps | 5 % | 2.33 % | ff_hot, 100 us, VBPC branch | CI | met |
+| settling_input_cm at 0.8 V and 1.0 V input common mode | 20 ns | 13.4 ns | ss_cold, 1.0 V | CI | met |
+| phase_margin_input_cm / cm_phase_margin_input_cm | 60 / 45 deg | 71.7 / 88.0 deg | ss_cold | CI | met |
+| dc_mean_input_cm, ss_cold, +0.5 FS | 1 % FS | 0.11 % FS | ss_cold, 0.8 V | CI | met |
 | clock_nonoverlap_12 / clock_nonoverlap_21 (check bench) | 0.5 ns | 1.16 / 1.17 ns | ff_hot | CI | met |
 | clock_nonoverlap_12_in_circuit / clock_nonoverlap_21_in_circuit (whole runs) | 0.5 ns | 0.76 / 0.77 ns | ff_hot | CI | met |
 | strobe_lead: strobe rising before P1 falls | 1.5 ns | 1.91 ns | ff_hot | CI | met |
 | drive_release_in_circuit / drive_onset_in_circuit: the logic's reference switch drive against P1 | 0.5 ns | 0.65 / 0.86 ns | ff_hot | CI | met |
-| sndr_typical: model at -3 dBFS, tt | 78 dB | 85.2 dB | tt | CI (model) | met |
-| crossed corners: settling, margins, start-up, noise | as above | 14.9 ns, 66.1 / 89.1 deg, 2.97 %, 28.6 uVrms | fs_cold, ss_cold_rc_low / fs_cold, ff_cold_rc_high, ff_hot_1v7 | bias | met |
-| crossed corners: non-overlap, strobe ahead of P1 | as above | 1.07 ns, 1.57 ns | ff_cold_rc_high | crossed | met (SIGNOFF PASS) |
+| sndr_typical: model at -3 dBFS, tt | 78 dB | 85.5 dB | tt | CI (model) | met |
+| crossed corners: settling, margins, start-up, non-overlap, strobe ahead of P1, noise | as above | 14.9 ns, 66.1 / 89.1 deg, 2.97 %, 1.07 ns, 1.57 ns, 28.6 uVrms | fs_cold, ss_cold_rc_low / fs_cold, ff_cold_rc_high, ff_hot_1v7 | crossed | met (SIGNOFF PASS) |
 
 A whole-circuit run of 272 periods took 1006 to 1030 CPU seconds at tt in
-the CI run and 701 to 1080 s in all, with the deck's set-up (xtrtol 3 and
-device bypass), against the plan's budget of 850 s at tt and 1000 s at the
-worst point, so the run cost stays on the list of open items. The DAC's
+the CI run of commit 8aabc60 and 701 to 1080 s in all, with the deck's
+set-up (xtrtol 3 and device bypass), against the plan's budget of 850 s at
+tt and 1000 s at the worst point, so the run cost stays on the list of open
+items. In the CI run of commit d2682f3 every whole run took 295 to 414 CPU
+seconds, at 3.2e5 to 3.5e5 Newton iterations a run as before. The DAC's
 gating moved into the DWA logic, which saved 15 % to 23 % of the CPU of
 short runs; leaner clock generators were measured and not kept
 (Whole-circuit runs, Sections 3.7, 3.8 and 3.10). A run's CPU time rises by
@@ -120,12 +116,12 @@ mean at ff_hot, 0 FS differed by one code count in 256 (0.11 % FS, over the
 0.05 % FS allowed), on the circuit of commit 3be3cfa (Modulator set-up
 against ngspice's own choice).
 
-The model bench took 53 to 104 CPU seconds a run on a full machine and 35 s
-at tt on a nearly idle one, against the plan's 60 s, so its cost is on the
+In the CI run of commit 8aabc60 the model bench took 53 to 104 CPU seconds
+a run on a full machine, and 35 s at tt on a nearly idle one, against the plan's 60 s, so its cost is on the
 same list. With the tt parameters of its block simulations the model gives
 a peak SNDR of 86.6 dB at -1 dBFS and a dynamic range of about 89 dB
 (`make model-levels`, Behavioural model, Section 3). The worst mismatch
-sample, 80.1 dB at ff_hot, is set by flicker noise of the bias generator
+sample, 78.2 dB at ff_hot, is set by flicker noise of the bias generator
 that the sample's mismatch turns differential at OTA1 (design notes, 8.6). One transistor-level
 sine run at tt (-3 dBFS, 2,048 periods, `make model-sine`) reads 75.6 dB
 against the model's 86.5 dB on the same input, under the 78 dB of the sndr
@@ -135,8 +131,8 @@ with the model's within 0.2 dB (Behavioural model, Sections 5 and 6; design
 notes, 8.7). It stands on the list of open items (sine-distortion).
 
 The modulator bench also prints threshold_error_pct, a lower bound on how
-far the thresholds that the loop sees lie from their taps. In the CI run it
-read 2.8 % to 3.7 % at tt, 13.8 % to 16.3 % at ff_hot (narrow), 16.3 % to
+far the thresholds that the loop sees lie from their taps. In the CI run of
+commit 8aabc60 it read 2.8 % to 3.7 % at tt, 13.8 % to 16.3 % at ff_hot (narrow), 16.3 % to
 17.7 % at ss_hot, 45 % at ss_cold (wide) and up to 40 % in the mismatch
 samples. At the flash bench, whose sum sits at 0.9 V, the thresholds lie
 0.97 to 1.54 times their ideal values over the locked and crossed corners
