@@ -76,107 +76,79 @@ XTP_H kp_h vbp_h vdd_held vdd_held sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1 ad=0
 .tran 10n {t_stop} 0 50n
 
 .control
-* Branches of the bias, core first, each read at the device that carries it.
-* Every load above carries a current that VBN or VBP sets, so a branch such
-* as the VBPC sink can drift while the loads hold.
+* Every current of the bias, branches first, each read at the device that
+* carries it, then the loads. Every load carries a current that VBN or VBP
+* sets, so a branch such as the VBPC sink can drift while the loads hold.
 set branch_names   = ( core_diode                   core_source                  vbn                          vbp                          vbnc                         vbpc_reference               vbpc )
 set branch_devices = ( xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp5.msky130_fd_pr__pfet_01v8 xmn6.msky130_fd_pr__nfet_01v8 xmp7.msky130_fd_pr__pfet_01v8 xmn9.msky130_fd_pr__nfet_01v8 xmn8.msky130_fd_pr__nfet_01v8 )
+set load_names     = ( vbn_ref vbp_ref vbnc_ref vbpc_ref )
+set load_sources   = ( vsn     vsp     vcn      vcp )
 
-save i(vsn_r) i(vsp_r) i(vcn_r) i(vcp_r) i(vsn_h) i(vsp_h) i(vcn_h) i(vcp_h) kn_h kp_h vdd_held i(viheld)
+save kn_h kp_h vdd_held i(viheld)
 foreach device $branch_devices
   save @m.xramp.{$device}[id] @m.xheld.{$device}[id]
 end
+foreach source $load_sources
+  save i({$source}_r) i({$source}_h)
+end
 run
 
-* final values from the held copy
-meas tran n_final  find i(vsn_h) at=$&t_final
-meas tran p_final  find i(vsp_h) at=$&t_final
-meas tran nc_final find i(vcn_h) at=$&t_final
-meas tran pc_final find i(vcp_h) at=$&t_final
+* ramped and held copy of each current under its own name
+let k = 1
+foreach device $branch_devices
+  set name = $branch_names[$&k]
+  let {$name}_ramp = @m.xramp.{$device}[id]
+  let {$name}_held = @m.xheld.{$device}[id]
+  let k = k + 1
+end
+let k = 1
+foreach source $load_sources
+  set name = $load_names[$&k]
+  let {$name}_ramp = i({$source}_r)
+  let {$name}_held = i({$source}_h)
+  let k = k + 1
+end
 
-* ramped copy from the check point to the end
-meas tran n_check  find i(vsn_r) at=$&t_check
-meas tran p_check  find i(vsp_r) at=$&t_check
-meas tran n_max  max i(vsn_r) from=$&t_check to=$&t_stop
-meas tran n_min  min i(vsn_r) from=$&t_check to=$&t_stop
-meas tran p_max  max i(vsp_r) from=$&t_check to=$&t_stop
-meas tran p_min  min i(vsp_r) from=$&t_check to=$&t_stop
-meas tran nc_max max i(vcn_r) from=$&t_check to=$&t_stop
-meas tran nc_min min i(vcn_r) from=$&t_check to=$&t_stop
-meas tran pc_max max i(vcp_r) from=$&t_check to=$&t_stop
-meas tran pc_min min i(vcp_r) from=$&t_check to=$&t_stop
+* each current from the check point to the end against the held copy
+* A current below half its design value counts as not started.
+let floor = 5e-6
+let error = 0
+let branch_error = 0
+let k = 1
+foreach name $branch_names $load_names
+  meas tran held  find {$name}_held at=$&t_final
+  meas tran check find {$name}_ramp at=$&t_check
+  meas tran high  max {$name}_ramp from=$&t_check to=$&t_stop
+  meas tran low   min {$name}_ramp from=$&t_check to=$&t_stop
+  let current_error = 100*max(abs(high - held), abs(low - held))/abs(held)
+  if abs(held) < floor
+    let current_error = 100
+  end
+  if abs(check) < floor
+    let current_error = 100
+  end
+  if current_error > 100
+    let current_error = 100
+  end
+  let held_ua = 1e6*abs(held)
+  let check_ua = 1e6*abs(check)
+  echo "{$name}_held_ua = $&held_ua"
+  echo "{$name}_ramp_ua = $&check_ua"
+  echo "{$name}_error_pct = $&current_error"
+  let error = max(error, current_error)
+  if k le $#branch_names
+    let branch_error = max(branch_error, current_error)
+  end
+  let k = k + 1
+end
 
 * cascode headroom of the held copy
 meas tran sink_drain   find v(kn_h) at=$&t_final
 meas tran source_drain find v(kp_h) at=$&t_final
 meas tran held_supply  find i(viheld) at=$&t_final
-
-let error_n  = 100*max(abs(n_max - n_final), abs(n_min - n_final))/n_final
-let error_p  = 100*max(abs(p_max - p_final), abs(p_min - p_final))/p_final
-let error_nc = 100*max(abs(nc_max - nc_final), abs(nc_min - nc_final))/nc_final
-let error_pc = 100*max(abs(pc_max - pc_final), abs(pc_min - pc_final))/pc_final
-let error = max(max(error_n, error_p), max(error_nc, error_pc))
-
-* branch currents, ramped copy against the held copy
-let branch_error = 0
-let floor = 5e-6
-let k = 1
-foreach device $branch_devices
-  set name = $branch_names[$&k]
-  meas tran b_final find @m.xheld.{$device}[id] at=$&t_final
-  meas tran b_check find @m.xramp.{$device}[id] at=$&t_check
-  meas tran b_max max @m.xramp.{$device}[id] from=$&t_check to=$&t_stop
-  meas tran b_min min @m.xramp.{$device}[id] from=$&t_check to=$&t_stop
-  let b_error = 100*max(abs(b_max - b_final), abs(b_min - b_final))/abs(b_final)
-  if abs(b_final) < floor
-    let b_error = 100
-  end
-  if abs(b_check) < floor
-    let b_error = 100
-  end
-  if b_error > 100
-    let b_error = 100
-  end
-  let b_final_ua = 1e6*abs(b_final)
-  let b_check_ua = 1e6*abs(b_check)
-  echo "{$name}_held_ua = $&b_final_ua"
-  echo "{$name}_ramp_ua = $&b_check_ua"
-  echo "{$name}_error_pct = $&b_error"
-  if b_error > branch_error
-    let branch_error = b_error
-  end
-  let k = k + 1
-end
-let error = max(error, branch_error)
-
-* a reference below half its design value counts as not started
-if n_final < floor
-  let error = 100
-end
-if p_final < floor
-  let error = 100
-end
-if n_check < floor
-  let error = 100
-end
-if p_check < floor
-  let error = 100
-end
-if error > 100
-  let error = 100
-end
-
-let vbn_ref_held_ua  = 1e6*n_final
-let vbp_ref_held_ua  = 1e6*p_final
-let vbn_ref_ramp_ua  = 1e6*n_check
-let vbp_ref_ramp_ua  = 1e6*p_check
-let sink_drain_v     = sink_drain
-let source_drop_v    = vdd_held[0] - source_drain
-let bias_power_uw    = 1e6*vdd_held[0]*held_supply
-echo "vbn_ref_held_ua = $&vbn_ref_held_ua"
-echo "vbp_ref_held_ua = $&vbp_ref_held_ua"
-echo "vbn_ref_ramp_ua = $&vbn_ref_ramp_ua"
-echo "vbp_ref_ramp_ua = $&vbp_ref_ramp_ua"
+let sink_drain_v  = sink_drain
+let source_drop_v = vdd_held[0] - source_drain
+let bias_power_uw = 1e6*vdd_held[0]*held_supply
 echo "sink_drain_v = $&sink_drain_v"
 echo "source_drop_v = $&source_drop_v"
 echo "bias_power_uw = $&bias_power_uw"
