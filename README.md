@@ -117,7 +117,8 @@ mean at ff_hot, 0 FS differed by one code count in 256 (0.11 % FS, over the
 against ngspice's own choice).
 
 In the CI run of commit 8aabc60 the model bench took 53 to 104 CPU seconds
-a run on a full machine, and 35 s at tt on a nearly idle one, against the plan's 60 s, so its cost is on the
+a run on a full machine (21 to 41 s in the CI run of commit 2cf8dc5), and
+35 s at tt on a nearly idle one, against the plan's 60 s, so its cost is on the
 same list. With the tt parameters of its block simulations the model gives
 a peak SNDR of 86.6 dB at -1 dBFS and a dynamic range of about 89 dB
 (`make model-levels`, Behavioural model, Section 3). The worst mismatch
